@@ -1,0 +1,60 @@
+LO self-biased stage loop stability
+* Loop gain by Tian's method, broken between FB and IN. One copy takes the voltage
+* injection (a = v(fb_v)), the other the current injection (b = i(Vmeas)). Then
+* T = -(1+a+b)/(2+a+b), built below as v(u)/v(w), so that 1+T = 1/v(w). The
+* magnitude of T crosses unity where the real part of v(w) is 0.5.
+
+Vdd vdd 0 {vdd}
+
+* VOLTAGE INJECTION
+Xen_v en_v vdd 0 sg13g2_tiehi
+Xenb_v enb_v vdd 0 sg13g2_tielo
+Rlo_v lo_v 0 50
+Xstage_v lo_v in_v fb_v out_v en_v enb_v vdd 0 lo_selfbias
+Vinj in_v fb_v dc 0 ac 1
+Xload_vn 0 out_v 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xload_vp vdd out_v vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Cwire_v out_v 0 2f
+
+* CURRENT INJECTION
+Xen_i en_i vdd 0 sg13g2_tiehi
+Xenb_i enb_i vdd 0 sg13g2_tielo
+Rlo_i lo_i 0 50
+Xstage_i lo_i in_i fb_i out_i en_i enb_i vdd 0 lo_selfbias
+Vmeas fb_i in_i dc 0
+Iinj 0 in_i dc 0 ac 1
+Xload_in 0 out_i 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xload_ip vdd out_i vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Cwire_i out_i 0 2f
+
+* LOOP GAIN ARITHMETIC
+Vtwo two 0 dc 0 ac 2
+Ea sum_a two fb_v 0 1
+Hb w sum_a Vmeas 1
+Vone one 0 dc 0 ac 1
+Eu u one w 0 -1
+
+* TRIP CURRENT
+* A third copy with the loop closed. The B source multiplies its DC supply
+* current by a unit AC source, which turns the bias point into an AC figure.
+Xen_t en_t vdd 0 sg13g2_tiehi
+Xenb_t enb_t vdd 0 sg13g2_tielo
+Vsup_t vdd vdd_t 0
+Rlo_t lo_t 0 50
+Xstage_t lo_t in_t in_t out_t en_t enb_t vdd_t 0 lo_selfbias
+Xload_tn 0 out_t 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xload_tp vdd out_t vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Vunit unit 0 dc 0 ac 1
+Btrip trip 0 V=i(Vsup_t)*1e6*v(unit)
+
+.save v(u) v(w) v(trip)
+.ac dec 20 1k 100g
+
+.meas ac trip_ua find vm(trip) at=10k
+.meas ac u_low find vdb(u) at=10k
+.meas ac w_low find vdb(w) at=10k
+.meas ac loop_gain_db param='u_low-w_low'
+.meas ac crossover_hz when vr(w)=0.5
+.meas ac w_cross find vm(w) when vr(w)=0.5
+.meas ac phase_margin_deg param='2*asin(0.5/w_cross)*180/3.14159265'
+.end

@@ -1,0 +1,57 @@
+.subckt lo_selfbias LO IN FB OUT EN ENB VDD VSS
+
+* INPUT COUPLING
+* C_in is kept large against the gate and the output node: that ratio, not R_f,
+* holds the loop phase margin at ss_cold.
+Xcin LO IN cap_cmim w=10u l=10u                  ; 150 fF, 448 ohm at 2.37 GHz
+
+* SHUNT FEEDBACK
+Xrf OUT FB VSS rhigh w=0.5u l=15u                ; about 45 kohm, R_f*C_in near 7 ns
+
+* INVERTER
+Xp OUT IN HEAD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; trip near VDD/2
+Xn OUT IN FOOT VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; trip current 20 uA (tt), 1.7 uA (ss_cold)
+
+* ENABLE SWITCHES
+Xhead HEAD ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; twice the inverter width
+Xfoot FOOT EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+.ends lo_selfbias
+
+
+.subckt lo_buffer LOP LON EN DP DN VDD VSS
+
+* ENABLE INVERTER
+* Powered in power-down as well, so ENB is always driven.
+Xenp ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+Xenn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* SELF-BIASED INPUT STAGES
+Xfirstp LOP INP INP S1P EN ENB VDD VSS lo_selfbias
+Xfirstn LON INN INN S1N EN ENB VDD VSS lo_selfbias
+
+* TAPER STAGE 1
+Xt1p_p T1P S1P H1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; light load on the self-biased stage
+Xt1p_n T1P S1P F1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xt1n_p T1N S1N H1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xt1n_n T1N S1N F1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
+Xh1 H1 ENB VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=2
+Xf1 F1 EN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
+
+* ANTIPHASE LATCH
+* Half the strength of taper stage 1, enough to pull the two sides into antiphase
+* without stalling the edges.
+Xxp_p T1P T1N HX VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xxp_n T1P T1N FX VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xxn_p T1N T1P HX VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
+Xxn_n T1N T1P FX VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
+Xhx HX ENB VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
+Xfx FX EN VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+
+* TAPER STAGE 2
+Xt2p_p DP T1P H2 VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 ; fan-out of 4 into lo_final
+Xt2p_n DP T1P F2 VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
+Xt2n_p DN T1N H2 VDD sg13_lv_pmos w=3.2u l=0.13u ng=2
+Xt2n_n DN T1N F2 VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
+Xh2 H2 ENB VDD VDD sg13_lv_pmos w=12.8u l=0.13u ng=4
+Xf2 F2 EN VSS VSS sg13_lv_nmos w=6.4u l=0.13u ng=4
+.ends lo_buffer

@@ -1,0 +1,249 @@
+"""Figures of the Makring testbenches, computed from the raw files that the decks write.
+
+Each function reads its deck's raw file in the run folder and returns the
+figures as a dictionary; main() prints them as "name = value" for sign-off.
+"""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rawfile
+from .signals import (MeasurementError, compression_point, frequency, settling_time,
+                      sliding_amplitude, steady_value, tone, uniform)
+
+# STIMULUS
+F_RF = 2.4e9
+F_LO = 2.37e9
+F_IF = F_RF - F_LO
+IF_PERIOD = 1 / F_IF
+RF_DBM = -40.0                    # chain and wake-up testbenches
+LO_AVAILABLE_DBM = 0.0            # both sides together
+TERMINATION = 50.0                # per RF side
+IF_FLOOR = 2e-3                   # V peak differential, about -7 dB of conversion gain at -40 dBm
+
+
+def available_rms(power_dbm):
+    """Available differential source voltage: what the 100 ohm source puts across a matched load."""
+    return math.sqrt(10 ** (power_dbm / 10) * 1e-3 * 2 * TERMINATION)
+
+
+def conversion_gain_db(if_peak, power_dbm):
+    """Differential IF rms over the available RF source voltage, in dB."""
+    return 20 * math.log10(abs(if_peak) / math.sqrt(2) / available_rms(power_dbm))
+
+
+def vector(data, name):
+    """A vector by name; ngspice may write a vector made with let as v(name) or i(name)."""
+    for key in (name.lower(), f"v({name.lower()})", f"i({name.lower()})"):
+        if key in data:
+            return data[key]
+    raise MeasurementError(f"the raw file has no vector '{name}' (it has {sorted(data)})")
+
+
+def load(folder, name):
+    path = Path(folder) / name
+    if not path.exists():
+        raise MeasurementError(f"{path} is missing: the deck did not write it")
+    return rawfile.read(path)
+
+
+def window_mean(time, value, start, stop, step=2e-12):
+    return float(np.mean(uniform(time, value, start, stop, step)[1]))
+
+
+def chain(folder, vdd):
+    data = load(folder, "chain.raw")
+    time = vector(data, "time")
+    output = vector(data, "if_diff")
+    stop = time[-1]
+    start = stop - 3 * IF_PERIOD
+
+    if_tone = tone(time, output, F_IF, start, 3)
+    figures = {}
+    # the frequency fit takes its own, longer window, so that it does not share the coherent one
+    rate = frequency(time, output, stop - 4 * IF_PERIOD, stop, IF_FLOOR)
+    if rate is not None:
+        figures["if_mhz"] = rate / 1e6
+    figures["if_peak_mv"] = abs(if_tone) * 1e3
+    figures["gain_db"] = conversion_gain_db(if_tone, RF_DBM)
+    figures["if_phase_deg"] = math.degrees(np.angle(if_tone))
+    figures["power_mw"] = vdd * window_mean(time, vector(data, "supply_current"), start, stop) * 1e3
+    for block in ("lo_buffer", "mixer_core", "if_amp", "makring_seq"):
+        current = window_mean(time, vector(data, f"i_{block}"), start, stop)
+        figures[f"{block}_ua"] = current * 1e6
+    figures["tail_vds_margin_mv"] = window_mean(time, vector(data, "tail_margin"), start, stop) * 1e3
+    return figures
+
+
+def steps(time, amplitude, shortest):
+    """(start, stop, amplitude) of each stretch of constant stimulus amplitude."""
+    edges = np.nonzero(np.abs(np.diff(amplitude)) > 1e-9)[0]
+    bounds = [time[0]] + [time[i + 1] for i in edges] + [time[-1]]
+    result = []
+    for start, stop in zip(bounds[:-1], bounds[1:]):
+        if stop - start >= shortest:
+            middle = np.searchsorted(time, (start + stop) / 2)
+            result.append((start, stop, float(amplitude[middle])))
+    return result
+
+
+def compress(folder, vdd):
+    """Gain at each RF power step, taken over the last IF period of the step."""
+    data = load(folder, "compress.raw")
+    time = vector(data, "time")
+    output = vector(data, "if_diff")
+    gates = vector(data, "gate_diff")
+    powers, gains = [], []
+    figures = {}
+    for start, stop, amplitude in steps(time, vector(data, "rf_amplitude"), 2 * IF_PERIOD - 1e-10):
+        power = 10 * math.log10(amplitude ** 2 / (4 * TERMINATION) / 1e-3)
+        window = stop - IF_PERIOD
+        powers.append(power)
+        gains.append(conversion_gain_db(tone(time, output, F_IF, window, 1), power))
+        if abs(power + 14) < 0.05:
+            if_at_gate = abs(tone(time, gates, F_IF, window, 1))
+            products = [abs(tone(time, gates, F_LO + F_RF, window, 1)),
+                        abs(tone(time, gates, 3 * F_LO - F_RF, window, 1))]
+            figures["hf_product_dbc"] = 20 * math.log10(max(products) / if_at_gate)
+    if len(powers) < 6:
+        raise MeasurementError(f"only {len(powers)} RF power steps found")
+    if "hf_product_dbc" not in figures:
+        raise MeasurementError("no step at -14 dBm for the 4.7 GHz product")
+    figures["small_signal_gain_db"] = float(np.mean(gains[:2]))
+    point = compression_point(powers, gains)
+    if point is None:
+        raise MeasurementError(f"no 1 dB compression up to {max(powers):.1f} dBm; widen the sweep")
+    figures["ip1db_dbm"] = point
+    return figures
+
+
+def leakage(folder, vdd):
+    data = load(folder, "leakage.raw")
+    time = vector(data, "time")
+    start = time[-1] - IF_PERIOD
+    delivered = 0.0
+    for side in ("rfp", "rfn"):
+        amplitude = abs(tone(time, vector(data, side), F_LO, start, 1))
+        delivered += amplitude ** 2 / (2 * TERMINATION)
+    delivered_dbm = 10 * math.log10(delivered / 1e-3)
+    return {"lo_at_rf_dbm": delivered_dbm, "lo_rf_db": LO_AVAILABLE_DBM - delivered_dbm}
+
+
+def gain_track(time, output, start, stop):
+    ends, amplitudes = sliding_amplitude(time, output, F_IF, start, stop, IF_PERIOD / 8)
+    with np.errstate(divide="ignore"):
+        gains = 20 * np.log10(np.maximum(amplitudes, 1e-12) / math.sqrt(2) / available_rms(RF_DBM))
+    return ends, gains
+
+
+def falling_edge(time, value, level, after=0.0):
+    """Time of the first falling crossing of level after a given time, interpolated."""
+    index = np.nonzero((value[:-1] > level) & (value[1:] <= level) & (time[:-1] >= after))[0]
+    if len(index) == 0:
+        return None
+    i = index[0]
+    return time[i] + (value[i] - level) / (value[i] - value[i + 1]) * (time[i + 1] - time[i])
+
+
+def wakeup(folder, vdd):
+    data = load(folder, "wakeup.raw")
+    time = vector(data, "time")
+    stop = time[-1]
+
+    ends, static_gains = gain_track(time, vector(data, "if_static"), stop - 4 * IF_PERIOD, stop)
+    final = steady_value(static_gains[::8], 0.05)
+    if final is None:
+        raise MeasurementError("the static-enable reference is still moving at the end of the run")
+    figures = {"final_gain_db": final}
+
+    times = []
+    for case in ("after_edge", "before_edge"):
+        release = falling_edge(time, vector(data, f"pd_{case}"), vdd / 2)
+        fall = falling_edge(time, vector(data, f"fast_{case}"), vdd / 2, after=release or 0.0)
+        if release is None or fall is None:
+            raise MeasurementError(f"{case}: PD release or FAST fall not found")
+        ends, gains = gain_track(time, vector(data, f"if_{case}"), release, stop)
+        settled = settling_time(ends, gains, final)
+        if settled is None:
+            raise MeasurementError(f"{case}: the gain is not within 1 dB of final by the end of the run")
+        figures[f"wakeup_{case}_ns"] = (settled - release) * 1e9
+        figures[f"fast_fall_{case}_ns"] = (fall - release) * 1e9
+        figures[f"settle_after_fast_{case}_ns"] = (settled - fall) * 1e9
+        times.append(figures[f"wakeup_{case}_ns"])
+        if case == "after_edge":
+            ibias = vector(data, "ibias_pd")
+            figures["ibias_pd_v"] = window_mean(time, ibias, release - 20e-9, release - 1e-9)
+    figures["wakeup_ns"] = worst_case(times)
+    return figures
+
+
+def rising_edge(time, value, level):
+    index = np.nonzero((value[:-1] < level) & (value[1:] >= level))[0]
+    if len(index) == 0:
+        return None
+    i = index[0]
+    return time[i] + (level - value[i]) / (value[i + 1] - value[i]) * (time[i + 1] - time[i])
+
+
+def startup(folder, vdd, band=0.02):
+    """Time from EN rising until each first-stage input, averaged over one LO period, stays within band of its final value."""
+    data = load(folder, "startup.raw")
+    time = vector(data, "time")
+    enable = rising_edge(time, vector(data, "enable"), vdd / 2)
+    if enable is None:
+        raise MeasurementError("EN never rose")
+    period = 1 / F_LO
+    stop = time[-1]
+    ends = np.arange(enable + period, stop + 1e-15, period / 4)
+    figures = {}
+    times = []
+    for side in ("input_p", "input_n"):
+        value = vector(data, side)
+        averages = np.array([window_mean(time, value, end - period, end, 1e-12) for end in ends])
+        final = window_mean(time, value, stop - 20 * period, stop, 1e-12)
+        settled = settling_time(ends, averages, final, band)
+        if settled is None:
+            raise MeasurementError(f"{side} has not settled by the end of the run")
+        times.append((settled - enable) * 1e9)
+        figures[f"{side}_final_v"] = final
+    figures["settle_ns"] = worst_case(times)
+    return figures
+
+
+def worst_case(values):
+    """Largest of several figures; a missing one makes the worst unknown."""
+    if any(value is None for value in values):
+        raise MeasurementError("a case has no figure, so the worst case is unknown")
+    return max(values)
+
+
+BENCHES = {"chain": chain, "compress": compress, "leakage": leakage, "wakeup": wakeup,
+           "startup": startup}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if len(argv) != 1 or argv[0] not in BENCHES:
+        print(f"usage: python3 -m makring.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+        return 2
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    if not math.isfinite(vdd):
+        print("SIGNOFF_VDD is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[0]](folder, vdd)
+    except (MeasurementError, rawfile.RawFileError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
