@@ -62,7 +62,7 @@ def chain(folder, vdd):
     stop = time[-1]
     start = stop - 3 * IF_PERIOD
 
-    if_tone = tone(time, output, F_IF, start, 3)
+    if_tone = tone(time, output, F_IF, start, 3 * IF_PERIOD)
     figures = {}
     # the frequency fit takes its own, longer window, so that it does not share the coherent one
     rate = frequency(time, output, stop - 4 * IF_PERIOD, stop, IF_FLOOR)
@@ -103,11 +103,11 @@ def compress(folder, vdd):
         power = 10 * math.log10(amplitude ** 2 / (4 * TERMINATION) / 1e-3)
         window = stop - IF_PERIOD
         powers.append(power)
-        gains.append(conversion_gain_db(tone(time, output, F_IF, window, 1), power))
+        gains.append(conversion_gain_db(tone(time, output, F_IF, window, IF_PERIOD), power))
         if abs(power + 14) < 0.05:
-            if_at_gate = abs(tone(time, gates, F_IF, window, 1))
-            products = [abs(tone(time, gates, F_LO + F_RF, window, 1)),
-                        abs(tone(time, gates, 3 * F_LO - F_RF, window, 1))]
+            if_at_gate = abs(tone(time, gates, F_IF, window, IF_PERIOD))
+            products = [abs(tone(time, gates, F_LO + F_RF, window, IF_PERIOD)),
+                        abs(tone(time, gates, 3 * F_LO - F_RF, window, IF_PERIOD))]
             figures["hf_product_dbc"] = 20 * math.log10(max(products) / if_at_gate)
     if len(powers) < 6:
         raise MeasurementError(f"only {len(powers)} RF power steps found")
@@ -127,7 +127,7 @@ def leakage(folder, vdd):
     start = time[-1] - IF_PERIOD
     delivered = 0.0
     for side in ("rfp", "rfn"):
-        amplitude = abs(tone(time, vector(data, side), F_LO, start, 1))
+        amplitude = abs(tone(time, vector(data, side), F_LO, start, IF_PERIOD))
         delivered += amplitude ** 2 / (2 * TERMINATION)
     delivered_dbm = 10 * math.log10(delivered / 1e-3)
     return {"lo_at_rf_dbm": delivered_dbm, "lo_rf_db": LO_AVAILABLE_DBM - delivered_dbm}

@@ -18,12 +18,16 @@ def uniform(time, value, start, stop, step):
     return grid, np.interp(grid, time, value)
 
 
-def tone(time, value, frequency, start, periods, step=2e-12):
-    """Complex peak amplitude of one tone over a whole number of its periods.
+def tone(time, value, frequency, start, duration, step=1e-12):
+    """Complex peak amplitude of one tone over a window that holds whole periods of it.
 
     The phase is that of a cosine at the given frequency with zero phase at t = 0.
     """
-    stop = start + periods / frequency
+    cycles = duration * frequency
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise MeasurementError(f"a {duration * 1e9:.4g} ns window holds {cycles:.4f} periods "
+                               f"of {frequency / 1e6:.6g} MHz, not a whole number")
+    stop = start + duration
     grid, samples = uniform(time, value, start, stop, step)
     phasor = np.exp(-2j * np.pi * frequency * grid)
     return 2.0 * np.mean(samples * phasor)
@@ -102,7 +106,7 @@ def sliding_amplitude(time, value, frequency, start, stop, hop, periods=1):
     """Tone amplitude over a window of whole periods sliding by hop, reported at each window's end."""
     window = periods / frequency
     ends = np.arange(start + window, stop + 1e-15, hop)
-    amplitudes = np.array([abs(tone(time, value, frequency, end - window, periods)) for end in ends])
+    amplitudes = np.array([abs(tone(time, value, frequency, end - window, window)) for end in ends])
     return ends, amplitudes
 
 

@@ -22,7 +22,7 @@ def test_tone_amplitude_and_phase():
     time = uneven_time(4 * IF_PERIOD)
     value = (0.05 * np.cos(2 * np.pi * F_IF * time + math.radians(30))
              + 0.2 * np.cos(2 * np.pi * F_LO * time) + 0.01)
-    result = signals.tone(time, value, F_IF, IF_PERIOD, 2)
+    result = signals.tone(time, value, F_IF, IF_PERIOD, 2 * IF_PERIOD)
     assert abs(result) == pytest.approx(0.05, rel=2e-3)
     assert math.degrees(np.angle(result)) == pytest.approx(30, abs=0.3)
 
@@ -30,8 +30,8 @@ def test_tone_amplitude_and_phase():
 def test_flipped_polarity_is_seen():
     time = uneven_time(2 * IF_PERIOD)
     value = 0.05 * np.cos(2 * np.pi * F_IF * time + math.radians(30))
-    straight = signals.tone(time, value, F_IF, 0, 2)
-    flipped = signals.tone(time, -value, F_IF, 0, 2)
+    straight = signals.tone(time, value, F_IF, 0, 2 * IF_PERIOD)
+    flipped = signals.tone(time, -value, F_IF, 0, 2 * IF_PERIOD)
     difference = math.degrees(np.angle(flipped / straight))
     assert abs(abs(difference) - 180) < 0.5
 
@@ -40,8 +40,8 @@ def test_unequal_tones_in_both_orders():
     time = uneven_time(IF_PERIOD)
     for big, small in ((F_RF, F_LO), (F_LO, F_RF)):
         value = 0.3 * np.sin(2 * np.pi * big * time) + 0.003 * np.sin(2 * np.pi * small * time)
-        assert abs(signals.tone(time, value, big, 0, 80 if big == F_RF else 79)) == pytest.approx(0.3, rel=2e-3)
-        assert abs(signals.tone(time, value, small, 0, 80 if small == F_RF else 79)) == pytest.approx(0.003, rel=0.02)
+        assert abs(signals.tone(time, value, big, 0, IF_PERIOD)) == pytest.approx(0.3, rel=2e-3)
+        assert abs(signals.tone(time, value, small, 0, IF_PERIOD)) == pytest.approx(0.003, rel=0.02)
 
 
 def test_known_gain_and_factor_of_two():
@@ -51,16 +51,22 @@ def test_known_gain_and_factor_of_two():
     assert available_rms(power) == pytest.approx(3.162e-3, rel=1e-3)
     time = uneven_time(3 * IF_PERIOD)
     value = peak * np.sin(2 * np.pi * F_IF * time)
-    measured = conversion_gain_db(signals.tone(time, value, F_IF, 0, 3), power)
+    measured = conversion_gain_db(signals.tone(time, value, F_IF, 0, 3 * IF_PERIOD), power)
     assert measured == pytest.approx(expected_gain, abs=0.02)
-    doubled = conversion_gain_db(signals.tone(time, 2 * value, F_IF, 0, 3), power)
+    doubled = conversion_gain_db(signals.tone(time, 2 * value, F_IF, 0, 3 * IF_PERIOD), power)
     assert abs(doubled - expected_gain) > 5.9
 
 
 def test_window_outside_data_fails():
     time = uneven_time(IF_PERIOD)
     with pytest.raises(signals.MeasurementError):
-        signals.tone(time, np.sin(time), F_IF, 0, 2)
+        signals.tone(time, np.sin(time), F_IF, 0, 2 * IF_PERIOD)
+
+
+def test_window_of_partial_periods_fails():
+    time = uneven_time(2 * IF_PERIOD)
+    with pytest.raises(signals.MeasurementError, match="whole number"):
+        signals.tone(time, np.sin(time), F_LO, 0, 1.5 / F_LO)
 
 
 @pytest.mark.parametrize("rate_mhz, inside", [(30.0, True), (29.5, False), (30.5, False)])

@@ -1,0 +1,96 @@
+import math
+
+import numpy as np
+import pytest
+
+from makring import bench
+from rawwriter import write_raw
+
+
+def chain_vectors(gain_db, rate=bench.F_IF, stop=300e-9, points=60001):
+    time = np.linspace(0, stop, points)
+    peak = bench.available_rms(bench.RF_DBM) * math.sqrt(2) * 10 ** (gain_db / 20)
+    return {
+        "time": time,
+        "if_diff": peak * np.sin(2 * np.pi * rate * time) + 0.01 * np.sin(2 * np.pi * bench.F_LO * time),
+        "supply_current": np.full_like(time, 2e-3),
+        "i_lo_buffer": np.full_like(time, 0.7e-3),
+        "i_mixer_core": np.full_like(time, 0.8e-3),
+        "i_if_amp": np.full_like(time, 0.5e-3),
+        "i_makring_seq": np.full_like(time, 1e-6),
+        "tail_margin": np.full_like(time, 0.12),
+    }
+
+
+def test_chain_figures(tmp_path):
+    write_raw(tmp_path / "chain.raw", chain_vectors(10.0))
+    figures = bench.chain(tmp_path, 1.2)
+    assert figures["gain_db"] == pytest.approx(10.0, abs=0.02)
+    assert figures["if_mhz"] == pytest.approx(30.0, abs=0.01)
+    assert figures["power_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert figures["tail_vds_margin_mv"] == pytest.approx(120, rel=1e-6)
+
+
+@pytest.mark.parametrize("rate_mhz", [29.5, 30.5])
+def test_chain_off_frequency_falls_outside_the_row(tmp_path, rate_mhz):
+    write_raw(tmp_path / "chain.raw", chain_vectors(10.0, rate=rate_mhz * 1e6))
+    figures = bench.chain(tmp_path, 1.2)
+    assert not 29.7 <= figures["if_mhz"] <= 30.3
+
+
+def test_dead_chain_prints_no_frequency(tmp_path, capsys, monkeypatch):
+    vectors = chain_vectors(10.0)
+    vectors["if_diff"] = 1e-4 * np.sin(2 * np.pi * bench.F_IF * vectors["time"])
+    write_raw(tmp_path / "chain.raw", vectors)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bench.main(["chain"]) == 0
+    assert "if_mhz" not in capsys.readouterr().out
+
+
+def test_truncated_raw_fails_the_bench(tmp_path, monkeypatch):
+    write_raw(tmp_path / "chain.raw", chain_vectors(10.0))
+    content = (tmp_path / "chain.raw").read_bytes()
+    (tmp_path / "chain.raw").write_bytes(content[:len(content) // 2])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bench.main(["chain"]) == 1
+
+
+def test_missing_raw_fails_the_bench(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bench.main(["leakage"]) == 1
+
+
+def test_leakage_of_a_known_tone(tmp_path):
+    time = np.linspace(0, 100e-9, 40001)
+    # 1 mV peak on each 50 ohm termination: 10 nW each, -47 dBm together
+    side = 1e-3 * np.cos(2 * np.pi * bench.F_LO * time)
+    write_raw(tmp_path / "leakage.raw", {"time": time, "v(rfp)": side, "v(rfn)": -side})
+    figures = bench.leakage(tmp_path, 1.2)
+    assert figures["lo_rf_db"] == pytest.approx(47.0, abs=0.05)
+
+
+def test_compression_steps(tmp_path):
+    period = bench.IF_PERIOD
+    powers = [-40, -30, -22, -18, -16, -14, -12, -10, -8, -6]
+    bounds = np.concatenate([[0], 3 * period + 2 * period * np.arange(len(powers))])
+    time = np.linspace(0, bounds[-1], 200001)
+    step = np.clip(np.searchsorted(bounds, time, side="right") - 1, 0, len(powers) - 1)
+    power = np.array(powers)[step]
+    amplitude = np.sqrt(200 * 1e-3 * 10 ** (power / 10))
+    # output compresses as a cubic with its 1 dB point at -12 dBm
+    available_peak = amplitude / math.sqrt(2) * math.sqrt(2)
+    gain = 3.0
+    x_1db = math.sqrt(2 * 100 * 1e-3 * 10 ** (-12 / 10))
+    cubic = 0.145 * gain / x_1db ** 2
+    output_peak = gain * available_peak - 0.75 * cubic * available_peak ** 3
+    if_diff = output_peak * np.sin(2 * np.pi * bench.F_IF * time)
+    gate_diff = (available_peak * np.sin(2 * np.pi * bench.F_IF * time)
+                 + 0.01 * available_peak * np.sin(2 * np.pi * (bench.F_LO + bench.F_RF) * time))
+    write_raw(tmp_path / "compress.raw", {"time": time, "if_diff": if_diff, "gate_diff": gate_diff,
+                                          "rf_amplitude": amplitude})
+    figures = bench.compress(tmp_path, 1.2)
+    assert figures["ip1db_dbm"] == pytest.approx(-12.0, abs=0.3)
+    assert figures["hf_product_dbc"] == pytest.approx(-40.0, abs=0.1)
