@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer venv test chain signoff check clean
+.PHONY: all sequencer venv test chain signoff check plots blocks clean
 
 all: sequencer venv
 
@@ -48,3 +48,14 @@ check: all
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; signoff run $$config; \
 	done
+
+# datasheet plots from the raw files of the last whole sign-off run
+plots: venv
+	$(PYTHON) scripts/plots.py
+
+# one-block testbenches at one corner, outside sign-off: make blocks CORNER=ss_cold
+CORNER ?= tt
+blocks:
+	scripts/run_block.sh benches/blocks/lo.sp $(CORNER) build/blocks/lo/$(CORNER) ip/lo_buffer.spice ip/lo_final.spice ip/lo_coupling.spice
+	scripts/run_block.sh benches/blocks/ring.sp $(CORNER) build/blocks/ring/$(CORNER) ip/quad.spice ip/gate_bias.spice
+	scripts/run_block.sh benches/blocks/if_amp.sp $(CORNER) build/blocks/if_amp/$(CORNER) ip/if_amp.spice

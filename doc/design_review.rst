@@ -1,0 +1,138 @@
+Design review
+=============
+
+The plan was read by reviewers who had no part in it, working concrete cases
+by hand. Their findings R1 to R11 were fixed in the plan before the circuits
+were drawn. A second reading of the plan and the specification gave R12 to
+R14, which concern the wake-up testbench. The table gives each failing case,
+its severity, the fix, and the testbench or test that covers it with its
+present result. Figures are from the schematic netlist (``signoff run
+signoff/makring.toml``) unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - R1
+     - At -14 dBm without a hold capacitor, the 4.7 GHz products (LO+RF,
+       3LO-RF) on the IF nodes are as large as the IF tone and compress the
+       IF pair first, pulling P1dB to about -16 dBm.
+     - serious
+     - C_h of 3 pF differential across XP/XN in if_amp (two cmim plates in
+       antiparallel), pole near 210 MHz.
+     - ``input_p1db`` at every corner and the own row
+       ``hold_capacitor_products`` (compress bench). @R1@
+   * - R2
+     - At ss_cold a fixed 0.7 V on the IF pair's gates leaves the tail in
+       triode, costing gain and P1dB.
+     - serious
+     - Gate common mode from a replica of one pair finger at the pair's
+       current density, stacked on an rppd drop for the tail's V_DS.
+     - ``tail_saturation`` (chain bench prints V_DS less V_dsat from the tail
+       device's operating point). @R2@
+   * - R3
+     - At ff_hot, rhigh loads fall to 0.65 of nominal and gm drops hot, so the
+       chain gives 4.3 to 5.2 dB.
+     - serious
+     - rppd loads and R_if, 12 dB or more at tt.
+     - ``conversion_gain`` at every corner. @R3@
+   * - R4
+     - In power-down at ff_hot, a boost leg keyed by FAST, the antiphase pair
+       fighting clamped stages, or a clamped first stage draw tens of uA.
+     - serious
+     - BOOST is FAST and not PD. Every LO buffer stage and the antiphase
+       latch are cut by EN header and footer switches. lo_final's only supply
+       path is a header, and clamps hold its outputs low.
+     - ``powerdown_current`` (ff_hot) and ``powerdown_current_tt``. @R4@
+   * - R5
+     - With IBIAS on in power-down and every bias leg cut, the bias source
+       drives its pin to an absurd voltage.
+     - serious
+     - The IBIAS input diode stays connected in power-down.
+     - wakeup bench prints the IBIAS pin voltage in power-down. @R5@
+   * - R6
+     - A PD pulse shorter than a clock period, CLK stopped in power-down, or
+       PD asserted mid-count leave FAST stuck or glitching.
+     - moderate
+     - PD resets every flop asynchronously, FAST is decoded from registers,
+       CLK must run from release to READY.
+     - Not built yet: the logic bench and the flow are on the pending list.
+   * - R7
+     - At ss_cold the self-biased stage's loop has about 39 degrees of phase
+       margin if the output pole is treated as dominant.
+     - moderate
+     - Input pole dominant. The margin is set by the ratio of C_in to the
+       output node's capacitance (about 30), see the note below.
+     - ``stability`` at every corner, with trip current and loop gain. @R7@
+   * - R8
+     - One whole sign-off run was under-counted in CPU time, mostly through
+       the sequencer's cells in every deck.
+     - serious
+     - Sequencer cells only in chain, wakeup and powerdown, tie cells
+       elsewhere. Compression is one transient per corner with stepped RF.
+     - Cost per simulated ns and CI wall time in the README.
+   * - R9
+     - After FAST, the IF common-mode node has no source strong enough to
+       charge both C_if in time.
+     - moderate
+     - Pre-charge of CM by a sixfold replica copy keyed by BOOST, and
+       transmission gates across R_if keyed by FAST.
+     - wakeup bench prints FAST's fall and the settling after it. @R9@
+   * - R10
+     - A coherent DFT reports exactly 30 MHz whatever the chain does.
+     - moderate
+     - IF frequency by a free-frequency sine fit over four IF periods, only
+       above a 2 mV floor.
+     - pytest: 29.5 and 30.5 MHz fall outside the row, a tone below the floor
+       and a dead output give no frequency. ``function_tt`` and ``function``.
+   * - R11
+     - The first power budget split was wrong between taper and final stage.
+     - moderate
+     - Budget lines corrected.
+     - ``active_power`` and each block's current from the chain bench. @R11@
+   * - R12
+     - The wake-up bench took its final gain from the tail of a 300 ns run.
+       With a 300 ns bias time constant the row would pass while the gain
+       reaches 1 dB of final only after 300 ns.
+     - serious
+     - The final gain comes from a copy of the circuit in the same run with
+       static enables (tie cells), taken once consecutive IF periods agree
+       within 0.05 dB. The settling time is the window end after which the
+       gain stays within 1 dB of it.
+     - wakeup bench, ``final_gain_db``. @R12@
+   * - R13
+     - Wake-up was run only with PD released just after a CLK edge, which
+       gives the longest FAST window and hides incomplete charging.
+     - moderate
+     - The wakeup bench releases one copy just after a CLK edge and another
+       just before one (outside the recovery window), and reports the larger
+       time.
+     - Own rows ``wakeup_release_after_edge`` and
+       ``wakeup_release_before_edge``. @R13@
+   * - R14
+     - Wake-up was never tried from the power-down state that meets 2 uA,
+       with IBIAS off. A radio that restores IBIAS at release must charge
+       every mirror gate from 10 uA.
+     - moderate
+     - The copy released before a CLK edge has IBIAS off in power-down and
+       switched on at release. No lead time is needed. The NBIAS net carries
+       about 140 fF of if_amp gates and charges in about 25 ns.
+     - ``wakeup_release_before_edge``. @R14@
+
+Notes
+-----
+
+- The self-biased stage's loop gain works out to
+  T0 / (1 + s(R_f C + (C + C_out) r_o) + s^2 R_f C C_out r_o), with C the
+  input node's capacitance. This gives 60 degrees for any R_f once
+  C / C_out >= 0.425 T0, so the margin is held by the ratio of C_in to the
+  output node's load rather than by R_f C_in alone.
+- The IF amplifier's loads carry PMOS current sources for three quarters of
+  the pair current, an addition to the plan that lets 7 kohm rppd loads give
+  the gain within the headroom. It has not had an independent review yet and
+  stands on the pending list.

@@ -1,0 +1,65 @@
+"""Datasheet plots from the raw files of a sign-off run (build/signoff/makring/spec)."""
+
+import math
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from makring import bench, rawfile, signals  # noqa: E402
+
+RUNS = Path("build/signoff/makring/spec")
+OUT = Path("doc")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def wakeup_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        data = rawfile.read(RUNS / "wakeup" / corner / "wakeup.raw")
+        time = data["time"]
+        release = bench.falling_edge(time, bench.vector(data, "pd_before_edge"), 0.5)
+        ends, gains = bench.gain_track(time, bench.vector(data, "if_before_edge"), release, time[-1])
+        axis.plot((ends - release) * 1e9, gains, label=corner)
+    axis.axvline(200, color="grey", linestyle=":")
+    axis.set_ylim(-10, 16)
+    axis.set_xlabel("time after PD release (ns)")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.set_title("Wake-up, PD released before a CLK edge, IBIAS on at release", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "wakeup.png", dpi=90)
+
+
+def compression_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        data = rawfile.read(RUNS / "compress" / corner / "compress.raw")
+        time = data["time"]
+        output = bench.vector(data, "if_diff")
+        powers, gains = [], []
+        for start, stop, amplitude in bench.steps(time, bench.vector(data, "rf_amplitude"), 2 * bench.IF_PERIOD - 1e-10):
+            power = 10 * math.log10(amplitude ** 2 / (4 * bench.TERMINATION) / 1e-3)
+            powers.append(power)
+            gains.append(bench.conversion_gain_db(signals.tone(time, output, bench.F_IF, stop - bench.IF_PERIOD,
+                                                               bench.IF_PERIOD), power))
+        axis.plot(powers, gains, marker="o", markersize=3, label=corner)
+    axis.axvline(-14, color="grey", linestyle=":")
+    axis.set_xlabel("available RF power (dBm)")
+    axis.set_ylabel("conversion gain (dB)")
+    axis.set_title("Gain compression", fontsize=9)
+    axis.legend(fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(OUT / "compression.png", dpi=90)
+
+
+if __name__ == "__main__":
+    wakeup_plot()
+    compression_plot()
