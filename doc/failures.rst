@@ -75,3 +75,24 @@ The chain's IF frequency fit first used the same three IF periods as the
 coherent gain window. A 29.98 MHz tone then holds slightly fewer than three
 periods, which the fit refuses. The fit now has its own window of four IF
 periods, which also keeps it independent of the coherent window.
+
+Measurement: settling offset read as gain
+-----------------------------------------
+
+The wake-up gain at ss_cold and ff_hot wobbled by about 0.5 dB with a period
+of one IF period for 100 ns after settling. When FAST opens, the IF voltage
+present on XP/XN at that instant is left across C_if as a differential
+offset of about 11 mV at the output, which decays with R_if*C_if (about
+90 ns). A single-period tone projection is not orthogonal to a decaying
+offset, so the offset beat against the tone as the window slid. The sliding
+window now fits the tone together with an offset and a linear drift. The
+wake-up times moved by up to 8 ns, later, not earlier.
+
+Sign-off configuration: sequencer netlist without a schematic
+-------------------------------------------------------------
+
+The first whole sign-off run stopped the rows that use the sequencer with
+"makring_seq has no schematic", because a library-wide schematic pattern
+pointed at a file that does not exist and, once removed, the cell had only a
+netlist. Each analog cell now names its own schematic, and makring_seq names
+the synthesised netlist as both its schematic and its netlist.

@@ -102,11 +102,25 @@ def compression_point(input_dbm, gain_db, drop_db=1.0, reference_points=2):
     return power[index - 1] + fraction * (power[index] - power[index - 1])
 
 
+def fitted_amplitude(time, value, frequency, start, duration, step=1e-12):
+    """Peak amplitude of a tone fitted by least squares with an offset and a linear drift.
+
+    A settling offset at the output is then not read as a change of the tone.
+    """
+    tone(time, value, frequency, start, duration, step)
+    grid, samples = uniform(time, value, start, start + duration, step)
+    elapsed = (grid - start) / duration - 0.5
+    phase = 2 * np.pi * frequency * grid
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), elapsed])
+    solution = np.linalg.lstsq(basis, samples, rcond=None)[0]
+    return float(np.hypot(solution[0], solution[1]))
+
+
 def sliding_amplitude(time, value, frequency, start, stop, hop, periods=1):
-    """Tone amplitude over a window of whole periods sliding by hop, reported at each window's end."""
+    """Fitted tone amplitude over a window of whole periods sliding by hop, reported at each window's end."""
     window = periods / frequency
     ends = np.arange(start + window, stop + 1e-15, hop)
-    amplitudes = np.array([abs(tone(time, value, frequency, end - window, window)) for end in ends])
+    amplitudes = np.array([fitted_amplitude(time, value, frequency, end - window, window) for end in ends])
     return ends, amplitudes
 
 

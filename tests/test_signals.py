@@ -138,6 +138,15 @@ def test_sliding_amplitude_envelope():
     assert amplitudes[-1] == pytest.approx(0.01 * (1 - math.exp(-4.5 * IF_PERIOD / 40e-9)), rel=0.02)
 
 
+def test_fitted_amplitude_ignores_a_settling_offset():
+    time = uneven_time(3 * IF_PERIOD, step=20e-12)
+    offset = 0.011 * np.exp(-time / 90e-9)
+    value = 0.02 * np.sin(2 * np.pi * F_IF * time + 0.7) + offset
+    for start in np.linspace(0, 2 * IF_PERIOD, 7):
+        assert signals.fitted_amplitude(time, value, F_IF, start, IF_PERIOD) == pytest.approx(0.02, rel=0.01)
+    assert signals.fitted_amplitude(time, 2 * value, F_IF, 0, IF_PERIOD) == pytest.approx(0.04, rel=0.01)
+
+
 def test_steady_value():
     assert signals.steady_value([1.0, 5.0, 5.01, 5.02], 0.05) == pytest.approx(5.02)
     assert signals.steady_value([1.0, 4.0, 5.0, 6.0], 0.05) is None
