@@ -6,8 +6,9 @@ by hand. Their findings R1 to R11 were fixed in the plan before the circuits
 were drawn. A second reading of the plan and the specification gave R12 to
 R14, which concern the wake-up testbench. The table gives each failing case,
 its severity, the fix, and the testbench or test that covers it with its
-present result. Figures are from the schematic netlist (``signoff run
-signoff/makring.toml``) unless stated.
+present result. Figures are from the schematic netlist, in the clean-clone
+``signoff run signoff/makring.toml`` of 2026-12-24, given as tt / ss_cold /
+ff_hot unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +27,7 @@ signoff/makring.toml``) unless stated.
      - C_h of 3 pF differential across XP/XN in if_amp (two cmim plates in
        antiparallel), pole near 210 MHz.
      - ``input_p1db`` at every corner and the own row
-       ``hold_capacitor_products`` (compress bench). @R1@
+       ``hold_capacitor_products`` (compress bench). Met: products -31.8 / -34.1 / -30.6 dBc (tt / ss_cold / ff_hot, limit -20 dBc); P1dB -9.9 / -11.4 / -9.0 dBm.
    * - R2
      - At ss_cold a fixed 0.7 V on the IF pair's gates leaves the tail in
        triode, costing gain and P1dB.
@@ -34,13 +35,13 @@ signoff/makring.toml``) unless stated.
      - Gate common mode from a replica of one pair finger at the pair's
        current density, stacked on an rppd drop for the tail's V_DS.
      - ``tail_saturation`` (chain bench prints V_DS less V_dsat from the tail
-       device's operating point). @R2@
+       device's operating point). Met: 109 / 82 / 116 mV of V_DS above V_dsat.
    * - R3
      - At ff_hot, rhigh loads fall to 0.65 of nominal and gm drops hot, so the
        chain gives 4.3 to 5.2 dB.
      - serious
      - rppd loads and R_if, 12 dB or more at tt.
-     - ``conversion_gain`` at every corner. @R3@
+     - ``conversion_gain`` at every corner. Met: 12.70 / 13.34 / 11.92 dB.
    * - R4
      - In power-down at ff_hot, a boost leg keyed by FAST, the antiphase pair
        fighting clamped stages, or a clamped first stage draw tens of uA.
@@ -48,13 +49,13 @@ signoff/makring.toml``) unless stated.
      - BOOST is FAST and not PD. Every LO buffer stage and the antiphase
        latch are cut by EN header and footer switches. lo_final's only supply
        path is a header, and clamps hold its outputs low.
-     - ``powerdown_current`` (ff_hot) and ``powerdown_current_tt``. @R4@
+     - ``powerdown_current`` (ff_hot) and ``powerdown_current_tt``. Met: 0.88 uA at ff_hot, 0.39 uA at tt (sequencer cells included).
    * - R5
      - With IBIAS on in power-down and every bias leg cut, the bias source
        drives its pin to an absurd voltage.
      - serious
      - The IBIAS input diode stays connected in power-down.
-     - wakeup bench prints the IBIAS pin voltage in power-down. @R5@
+     - wakeup bench prints the IBIAS pin voltage in power-down. IBIAS pin at 0.397 / 0.474 / 0.324 V with 10 uA in power-down.
    * - R6
      - A PD pulse shorter than a clock period, CLK stopped in power-down, or
        PD asserted mid-count leave FAST stuck or glitching.
@@ -68,7 +69,7 @@ signoff/makring.toml``) unless stated.
      - moderate
      - Input pole dominant. The margin is set by the ratio of C_in to the
        output node's capacitance (about 30), see the note below.
-     - ``stability`` at every corner, with trip current and loop gain. @R7@
+     - ``stability`` at every corner, with trip current and loop gain. Met: 83.3 / 84.5 / 84.4 degrees; trip 20.0 / 1.75 / 60.9 uA; loop gain 24.7 / 26.4 / 23.6 dB.
    * - R8
      - One whole sign-off run was under-counted in CPU time, mostly through
        the sequencer's cells in every deck.
@@ -82,7 +83,7 @@ signoff/makring.toml``) unless stated.
      - moderate
      - Pre-charge of CM by a sixfold replica copy keyed by BOOST, and
        transmission gates across R_if keyed by FAST.
-     - wakeup bench prints FAST's fall and the settling after it. @R9@
+     - wakeup bench prints FAST's fall and the settling after it. FAST falls 93.8 / 94.1 / 93.6 ns after a release just after a CLK edge; the gain is within 1 dB of final 31 / 27 / 23 ns later.
    * - R10
      - A coherent DFT reports exactly 30 MHz whatever the chain does.
      - moderate
@@ -94,7 +95,7 @@ signoff/makring.toml``) unless stated.
      - The first power budget split was wrong between taper and final stage.
      - moderate
      - Budget lines corrected.
-     - ``active_power`` and each block's current from the chain bench. @R11@
+     - ``active_power`` and each block's current from the chain bench. Met: 1.54 / 1.12 / 1.96 mW; lo_buffer 362 uA, mixer_core 307 uA, if_amp 607 uA, sequencer 1.1 uA at tt.
    * - R12
      - The wake-up bench took its final gain from the tail of a 300 ns run.
        With a 300 ns bias time constant the row would pass while the gain
@@ -104,7 +105,7 @@ signoff/makring.toml``) unless stated.
        static enables (tie cells), taken once consecutive IF periods agree
        within 0.05 dB. The settling time is the window end after which the
        gain stays within 1 dB of it.
-     - wakeup bench, ``final_gain_db``. @R12@
+     - wakeup bench, ``final_gain_db``. Final gain 12.68 / 13.23 / 11.88 dB; wake-up 125 / 121 / 117 ns (limit 200 ns).
    * - R13
      - Wake-up was run only with PD released just after a CLK edge, which
        gives the longest FAST window and hides incomplete charging.
@@ -113,7 +114,7 @@ signoff/makring.toml``) unless stated.
        just before one (outside the recovery window), and reports the larger
        time.
      - Own rows ``wakeup_release_after_edge`` and
-       ``wakeup_release_before_edge``. @R13@
+       ``wakeup_release_before_edge``. Met: after an edge 125 / 121 / 117 ns, before an edge 96 / 92 / 88 ns; the row reports the larger.
    * - R14
      - Wake-up was never tried from the power-down state that meets 2 uA,
        with IBIAS off. A radio that restores IBIAS at release must charge
@@ -122,7 +123,7 @@ signoff/makring.toml``) unless stated.
      - The copy released before a CLK edge has IBIAS off in power-down and
        switched on at release. No lead time is needed. The NBIAS net carries
        about 140 fF of if_amp gates and charges in about 25 ns.
-     - ``wakeup_release_before_edge``. @R14@
+     - ``wakeup_release_before_edge``. Met: 96 / 92 / 88 ns from a release with IBIAS off in power-down.
 
 Notes
 -----

@@ -18,23 +18,32 @@ OUT = Path("doc")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
-def wakeup_plot():
-    figure, axis = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        data = rawfile.read(RUNS / "wakeup" / corner / "wakeup.raw")
-        time = data["time"]
-        release = bench.falling_edge(time, bench.vector(data, "pd_before_edge"), 0.5)
-        ends, gains = bench.gain_track(time, bench.vector(data, "if_before_edge"), release, time[-1])
-        axis.plot((ends - release) * 1e9, gains, label=corner)
-    axis.axvline(200, color="grey", linestyle=":")
-    axis.set_ylim(-10, 16)
-    axis.set_xlabel("time after PD release (ns)")
+def finish(figure, axis, limit, xlabel, title, name):
+    """Limit line of the specification, labels, and the PNG in doc/."""
+    axis.axvline(limit, color="grey", linestyle=":")
+    axis.set_xlabel(xlabel)
     axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("Wake-up, PD released before a CLK edge, IBIAS on at release", fontsize=9)
+    axis.set_title(title, fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
-    figure.savefig(OUT / "wakeup.png", dpi=90)
+    figure.savefig(OUT / name, dpi=90)
+
+
+def wakeup_plot():
+    figure, axis = plt.subplots(figsize=(6, 3.6))
+    colours = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")))
+    for corner in CORNERS:
+        data = rawfile.read(RUNS / "wakeup" / corner / "wakeup.raw")
+        time = data["time"]
+        for copy, style in (("after_edge", "-"), ("before_edge", "--")):
+            release = bench.falling_edge(time, bench.vector(data, f"pd_{copy}"), 0.5)
+            ends, gains = bench.gain_track(time, bench.vector(data, f"if_{copy}"), release, time[-1])
+            axis.plot((ends - release) * 1e9, gains, style, color=colours[corner],
+                      label=f"{corner}, {copy.replace('_', ' ')}")
+    axis.set_ylim(-10, 16)
+    finish(figure, axis, 200, "time after PD release (ns)",
+           "Wake-up: released after a CLK edge (IBIAS on), before one (IBIAS on at release)", "wakeup.png")
 
 
 def compression_plot():
@@ -50,14 +59,7 @@ def compression_plot():
             gains.append(bench.conversion_gain_db(signals.tone(time, output, bench.F_IF, stop - bench.IF_PERIOD,
                                                                bench.IF_PERIOD), power))
         axis.plot(powers, gains, marker="o", markersize=3, label=corner)
-    axis.axvline(-14, color="grey", linestyle=":")
-    axis.set_xlabel("available RF power (dBm)")
-    axis.set_ylabel("conversion gain (dB)")
-    axis.set_title("Gain compression", fontsize=9)
-    axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(OUT / "compression.png", dpi=90)
+    finish(figure, axis, -14, "available RF power (dBm)", "Gain compression", "compression.png")
 
 
 if __name__ == "__main__":

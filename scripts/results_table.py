@@ -44,12 +44,13 @@ def rows():
 
 
 def limit_text(row):
+    unit = f" {row['unit']}" if "unit" in row else ""
     parts = []
     if "min" in row:
         parts.append(f">= {row['min']:g}")
     if "max" in row:
         parts.append(f"<= {row['max']:g}")
-    text = " and ".join(parts) or "printed"
+    text = (" and ".join(parts) + unit) if parts else "printed"
     if "corners" in row:
         text += f" at {', '.join(row['corners'])}"
     if "samples" in row:
@@ -69,9 +70,8 @@ def main():
         measured = any(cells)
         netlist = "schematic" if measured else "not built"
         run = f"{bench} bench" if measured else ""
-        unit = f" {row['unit']}" if "unit" in row else ""
         stretch = " (stretch)" if row.get("stretch") else ""
-        print(f"| {row['name']}{stretch} | {row['figure']} | {limit_text(row)}{unit} | "
+        print(f"| {row['name']}{stretch} | {row['figure']} | {limit_text(row)} | "
               f"{' | '.join(cells)} | {netlist} | {run} |")
     return 0
 
