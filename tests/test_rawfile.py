@@ -1,12 +1,10 @@
-from pathlib import Path
-
 import numpy as np
 import pytest
 
 from makring import rawfile
 from rawwriter import write_raw
 
-CASES = Path(__file__).parent / "cases"
+SHORT_ASCII = {"time": [0, 1e-9, 2e-9], "v(out)": [0.1, 0.2, -0.3]}
 
 
 def test_binary_round_trip(tmp_path):
@@ -17,8 +15,9 @@ def test_binary_round_trip(tmp_path):
     assert np.allclose(data["v(out)"], np.sin(time * 1e9))
 
 
-def test_ascii_case():
-    data = rawfile.read(CASES / "short_ascii.raw")
+def test_ascii_case(tmp_path):
+    write_raw(tmp_path / "a.raw", SHORT_ASCII, ascii=True)
+    data = rawfile.read(tmp_path / "a.raw")
     assert np.allclose(data["v(out)"], [0.1, 0.2, -0.3])
     assert np.allclose(data["time"], [0, 1e-9, 2e-9])
 
@@ -33,7 +32,8 @@ def test_truncated_binary_fails(tmp_path):
 
 
 def test_truncated_ascii_fails(tmp_path):
-    text = (CASES / "short_ascii.raw").read_text().splitlines()
+    write_raw(tmp_path / "a.raw", SHORT_ASCII, ascii=True)
+    text = (tmp_path / "a.raw").read_text().splitlines()
     (tmp_path / "cut.raw").write_text("\n".join(text[:-2]) + "\n")
     with pytest.raises(rawfile.RawFileError):
         rawfile.read(tmp_path / "cut.raw")

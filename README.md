@@ -146,7 +146,7 @@ up `build/venv` with numpy, scipy and pytest.
 | `benches/` | ngspice testbenches, named as the limits expect |
 | `makring/` | measurement code used by the testbenches (raw files, tones, IF frequency, compression, wake-up) |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | pytest cases, with inputs in `tests/cases/` |
+| `tests/` | pytest cases; their synthetic raw files are written at test time by `tests/rawwriter.py` |
 | `doc/` | design review and design failures |
 
 ## Run time
