@@ -91,19 +91,29 @@ def steps(time, amplitude, shortest):
     return result
 
 
-def compress(folder, vdd):
-    """Gain at each RF power step, taken over the last IF period of the step."""
-    data = load(folder, "compress.raw")
-    time = vector(data, "time")
-    output = vector(data, "if_diff")
-    gates = vector(data, "gate_diff")
-    powers, gains = [], []
-    figures = {}
-    for start, stop, amplitude in steps(time, vector(data, "rf_amplitude"), 2 * IF_PERIOD - 1e-10):
+def gain_steps(time, output, rf_amplitude):
+    """Available RF power, conversion gain and window start of each RF power step.
+
+    The gain is taken over the last IF period of the step.
+    """
+    result = []
+    for start, stop, amplitude in steps(time, rf_amplitude, 2 * IF_PERIOD - 1e-10):
         power = 10 * math.log10(amplitude ** 2 / (4 * TERMINATION) / 1e-3)
         window = stop - IF_PERIOD
-        powers.append(power)
-        gains.append(conversion_gain_db(tone(time, output, F_IF, window, IF_PERIOD), power))
+        result.append((power, conversion_gain_db(tone(time, output, F_IF, window, IF_PERIOD), power), window))
+    return result
+
+
+def compress(folder, vdd):
+    """Gain at each RF power step, and the 4.7 GHz products at the IF pair's gates at -14 dBm."""
+    data = load(folder, "compress.raw")
+    time = vector(data, "time")
+    gates = vector(data, "gate_diff")
+    sweep = gain_steps(time, vector(data, "if_diff"), vector(data, "rf_amplitude"))
+    powers = [power for power, _, _ in sweep]
+    gains = [gain for _, gain, _ in sweep]
+    figures = {}
+    for power, _, window in sweep:
         if abs(power + 14) < 0.05:
             if_at_gate = abs(tone(time, gates, F_IF, window, IF_PERIOD))
             products = [abs(tone(time, gates, F_LO + F_RF, window, IF_PERIOD)),

@@ -18,15 +18,20 @@ def uniform(time, value, start, stop, step):
     return grid, np.interp(grid, time, value)
 
 
+def whole_periods(frequency, duration):
+    """Fails unless a window of this duration holds a whole number (one or more) of periods."""
+    cycles = duration * frequency
+    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
+        raise MeasurementError(f"a {duration * 1e9:.4g} ns window holds {cycles:.4f} periods "
+                               f"of {frequency / 1e6:.6g} MHz, not a whole number")
+
+
 def tone(time, value, frequency, start, duration, step=1e-12):
     """Complex peak amplitude of one tone over a window that holds whole periods of it.
 
     The phase is that of a cosine at the given frequency with zero phase at t = 0.
     """
-    cycles = duration * frequency
-    if abs(cycles - round(cycles)) > 1e-3 or round(cycles) < 1:
-        raise MeasurementError(f"a {duration * 1e9:.4g} ns window holds {cycles:.4f} periods "
-                               f"of {frequency / 1e6:.6g} MHz, not a whole number")
+    whole_periods(frequency, duration)
     stop = start + duration
     grid, samples = uniform(time, value, start, stop, step)
     phasor = np.exp(-2j * np.pi * frequency * grid)
@@ -107,7 +112,7 @@ def fitted_amplitude(time, value, frequency, start, duration, step=1e-12):
 
     A settling offset at the output is then not read as a change of the tone.
     """
-    tone(time, value, frequency, start, duration, step)
+    whole_periods(frequency, duration)
     grid, samples = uniform(time, value, start, start + duration, step)
     elapsed = (grid - start) / duration - 0.5
     phase = 2 * np.pi * frequency * grid

@@ -1,6 +1,5 @@
 """Datasheet plots from the raw files of a sign-off run (build/signoff/makring/spec)."""
 
-import math
 import sys
 from pathlib import Path
 
@@ -8,10 +7,9 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
-import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from makring import bench, rawfile, signals  # noqa: E402
+from makring import bench, rawfile  # noqa: E402
 
 RUNS = Path("build/signoff/makring/spec")
 OUT = Path("doc")
@@ -50,14 +48,9 @@ def compression_plot():
     figure, axis = plt.subplots(figsize=(6, 3.6))
     for corner in CORNERS:
         data = rawfile.read(RUNS / "compress" / corner / "compress.raw")
-        time = data["time"]
-        output = bench.vector(data, "if_diff")
-        powers, gains = [], []
-        for start, stop, amplitude in bench.steps(time, bench.vector(data, "rf_amplitude"), 2 * bench.IF_PERIOD - 1e-10):
-            power = 10 * math.log10(amplitude ** 2 / (4 * bench.TERMINATION) / 1e-3)
-            powers.append(power)
-            gains.append(bench.conversion_gain_db(signals.tone(time, output, bench.F_IF, stop - bench.IF_PERIOD,
-                                                               bench.IF_PERIOD), power))
+        sweep = bench.gain_steps(data["time"], bench.vector(data, "if_diff"), bench.vector(data, "rf_amplitude"))
+        powers = [power for power, _, _ in sweep]
+        gains = [gain for _, gain, _ in sweep]
         axis.plot(powers, gains, marker="o", markersize=3, label=corner)
     finish(figure, axis, -14, "available RF power (dBm)", "Gain compression", "compression.png")
 

@@ -36,4 +36,4 @@ INIT
 
 cd "$folder"
 ngspice -b run.sp > run.log 2>&1
-grep -E "^[A-Za-z_][A-Za-z0-9_]* *= " run.log || true
+grep -E "^[A-Za-z_][A-Za-z0-9_]* *= " run.log || { echo "no figures printed in $folder/run.log" >&2; exit 1; }

@@ -81,7 +81,7 @@ def test_compression_steps(tmp_path):
     power = np.array(powers)[step]
     amplitude = np.sqrt(200 * 1e-3 * 10 ** (power / 10))
     # output compresses as a cubic with its 1 dB point at -12 dBm
-    available_peak = amplitude / math.sqrt(2) * math.sqrt(2)
+    available_peak = amplitude
     gain = 3.0
     x_1db = math.sqrt(2 * 100 * 1e-3 * 10 ** (-12 / 10))
     cubic = 0.145 * gain / x_1db ** 2
