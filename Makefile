@@ -7,9 +7,11 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer venv test chain signoff check plots blocks clean
+.PHONY: all sequencer venv layout rules test chain signoff check plots blocks crossings clean
 
-all: sequencer venv
+MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
+
+all: sequencer venv layout
 
 sequencer: build/makring_seq.spice
 
@@ -20,6 +22,20 @@ build/makring_seq.json: rtl/makring_seq.sv scripts/synth.tcl
 build/makring_seq.spice: build/makring_seq.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(STDCELL_SPICE) --top makring_seq \
 		--ports CLK,PD,EN,FAST,BOOST,READY --output $@
+
+# mixer_core drawn by script from the kit's device generators
+layout: build/layout/mixer_core.gds
+
+build/layout/mixer_core.gds: layout/*.tcl layout/gds_fix.py $(VENV)/.done
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl > build/layout/magic.log 2>&1 \
+		|| { tail -20 build/layout/magic.log; exit 1; }
+	test -s build/layout/mixer_core_raw.gds || { tail -20 build/layout/magic.log; exit 1; }
+	$(PYTHON) layout/gds_fix.py build/layout/mixer_core_raw.gds $@
+
+# LU.b and the wide-metal spacing rules, measured by our own script
+rules: layout
+	$(PYTHON) layout/rules.py build/layout/mixer_core.gds
 
 venv: $(VENV)/.done
 
@@ -44,18 +60,26 @@ clean:
 # what CI runs: build, unit tests, then every sign-off configuration whole
 check: all
 	$(PYTHON) -m pytest -q tests
+	$(PYTHON) layout/rules.py build/layout/mixer_core.gds
 	@cat signoff/pending
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; signoff run $$config; \
 	done
 
-# datasheet plots from the raw files of the last whole sign-off run
-plots: venv
+# datasheet plots from the raw files of the last whole sign-off run, and the drawn core
+plots: venv layout
 	$(PYTHON) scripts/plots.py
+	$(PYTHON) layout/plot.py build/layout/mixer_core.gds doc/layout.png
 
 # one-block testbenches at one corner, outside sign-off: make blocks CORNER=ss_cold
 CORNER ?= tt
-blocks:
-	scripts/run_block.sh benches/blocks/lo.sp $(CORNER) build/blocks/lo/$(CORNER) ip/lo_buffer.spice ip/lo_final.spice ip/lo_coupling.spice
-	scripts/run_block.sh benches/blocks/ring.sp $(CORNER) build/blocks/ring/$(CORNER) ip/quad.spice ip/gate_bias.spice
-	scripts/run_block.sh benches/blocks/if_amp.sp $(CORNER) build/blocks/if_amp/$(CORNER) ip/if_amp.spice
+blocks: all
+	$(PYTHON) scripts/crossings.py config
+	signoff sim build/crossings/crossings.toml lo_block ring_block if_block --corner $(CORNER) \
+		--samples 0 --out build/blocks/$(CORNER)
+
+# each block's shortest testbench at the crossings of the ranges, outside CI; writes doc/crossings.rst
+crossings: all
+	$(PYTHON) scripts/crossings.py config
+	$(PYTHON) scripts/crossings.py run
+	$(PYTHON) scripts/crossings.py report

@@ -35,10 +35,10 @@ Cloadn ifn 0 0.5p
 Xtop rfp rfn lop lon ifp ifn ibias en fast boost vdd 0 makring_analog
 
 .control
-save v(ifp) v(ifn) v(xtop.xif.gp) v(xtop.xif.gn) v(amplitude)
+save v(ifp) v(ifn) v(xtop.xif.xstage.gp) v(xtop.xif.xstage.gn) v(amplitude)
 tran 10p 700n 0 20p
 let if_diff = v(ifp) - v(ifn)
-let gate_diff = v(xtop.xif.gp) - v(xtop.xif.gn)
+let gate_diff = v(xtop.xif.xstage.gp) - v(xtop.xif.xstage.gn)
 let rf_amplitude = v(amplitude)
 write compress.raw if_diff gate_diff rf_amplitude
 .endc

@@ -26,8 +26,9 @@ Cloadn ifn 0 0.5p
 Xtop rfp rfn lop lon ifp ifn ibias en fast boost vdd 0 makring_analog
 
 .control
-save v(rfp) v(rfn)
+save v(rfp) v(rfn) v(ifp) v(ifn)
 tran 10p 100n 0 20p
-write leakage.raw v(rfp) v(rfn)
+let if_diff = v(ifp) - v(ifn)
+write leakage.raw v(rfp) v(rfn) if_diff
 .endc
 .end

@@ -124,6 +124,31 @@ ff_hot unless stated.
        switched on at release. No lead time is needed. The NBIAS net carries
        about 140 fF of if_amp gates and charges in about 25 ns.
      - ``wakeup_release_before_edge``. Met: 96 / 92 / 88 ns from a release with IBIAS off in power-down.
+   * - R15
+     - At ff, 85 C, 1.08 V, wcs the bleeds' reference leg has PBIAS as its
+       V_DS, which follows VDD. The bleeds lose 9 % against the tail's 1 %,
+       the load drop rises to about 0.5 V and the pair nears triode: P1dB
+       -13.2 dBm, gain 11.0 dB (compress bench, schematic).
+     - serious
+     - Common-mode feedback (``if_cmfb``) senses IFP and IFN through two
+       100 kohm rhigh resistors, compares the mean with a VREF a third of
+       VDD below VDD, and trims 160 uA of each side's bleed. Loop gain 13 to
+       15 dB.
+     - Crossing run of the compress bench at that corner (doc/crossings.rst):
+       P1dB -11.6 dBm, gain 11.7 dB. Own rows ``cmfb_stability`` (66 / 68 /
+       70 degrees, ss_cold / tt / ff_hot) and ``cmfb_startup`` (67 / 68 /
+       69 ns).
+   * - R16
+     - At ss_cold the bleed-to-tail ratio rests on two 1 um² devices, so
+       mismatch moves the load drop by 55 to 85 mV sigma. Over ten seeds
+       P1dB spans -10.6 to -13.0 dBm.
+     - serious
+     - As R15. The loop holds the drop to VREF, whose divider and input
+       pair match far better than the ratio of two currents.
+     - Own row ``input_p1db_mismatch`` (ten seeds at ss_cold): -10.6 to
+       -11.2 dBm. The IF output's differential offset over the same seeds is
+       printed by the own row ``if_offset_compress`` (-24 to +35 mV, 17 mV
+       sigma).
 
 Notes
 -----
@@ -135,5 +160,6 @@ Notes
   output node's load rather than by R_f C_in alone.
 - The IF amplifier's loads carry PMOS current sources for three quarters of
   the pair current, an addition to the plan that lets 7 kohm rppd loads give
-  the gain within the headroom. It has not had an independent review yet and
-  stands on the pending list.
+  the gain within the headroom. An independent reading of it gave R15 and
+  R16, found it sound otherwise (offset, noise, rejection, PBIAS at wake-up,
+  power-down), and led to the common-mode loop.

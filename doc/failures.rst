@@ -96,3 +96,72 @@ The first whole sign-off run stopped the rows that use the sequencer with
 pointed at a file that does not exist and, once removed, the cell had only a
 netlist. Each analog cell now names its own schematic, and makring_seq names
 the synthesised netlist as both its schematic and its netlist.
+
+IF amplifier: output common mode set by two mirrored currents
+-------------------------------------------------------------
+
+With fixed PMOS bleeds beside the loads, the output common mode was the
+difference of the bleed and tail currents, and only a quarter of each side's
+current flowed in its load. The bleed reference leg was one 1 um² unit with
+PBIAS as its V_DS, so at 1.08 V the bleeds lost 9 % while the tail lost 1 %,
+and its mismatch moved the load drop by tens of mV. The compress bench gave
+P1dB -13.2 dBm at ff, 85 C, 1.08 V, wcs, and -10.6 to -13.0 dBm over ten seeds
+at ss_cold (R15, R16). Most of the bleed is now trimmed by common-mode
+feedback (``if_cmfb``). The same cases give -11.6 dBm and -10.6 to -11.2 dBm.
+
+IF common-mode loop: phase margin of the first cut
+--------------------------------------------------
+
+The first loop had its sense resistors (100 kohm each) drive the error
+amplifier's gates directly. That node put a pole near 100 MHz, close to the
+loop's crossover, and the margin was 52 to 65 degrees over the corners (loop
+broken at the bleed gates, Tian's method). A 50 fF capacitor across each sense
+resistor removed the pole, and the margin rose to 84 to 87 degrees. Raising
+the trimmed share of the bleed to 160 uA per side then bought 3 dB of loop gain
+for 66 to 70 degrees in the final circuit.
+
+IF common-mode loop: reference drop against supply
+--------------------------------------------------
+
+A reference of a tail-current copy in an rppd put VREF a fixed 0.40 V below
+VDD. That left the pair near triode at 1.08 V (P1dB -12.05 dBm at ff, 85 C,
+1.08 V, wcs), while 0.36 V cost 0.5 to 0.8 dB of P1dB at 1.2 V and 1.32 V,
+where the bleeds need the headroom. VREF is now a third of VDD below VDD from
+an rppd divider, which gives -11.6 dBm at the low-supply case and -9.1 dBm at
+ff_hot (compress bench, schematic).
+
+IF common-mode loop: leakage in power-down
+------------------------------------------
+
+With the loop's inputs near VDD in power-down, its off tail device leaked
+0.2 uA at ff_hot through the input pair, which raised the power-down current
+from 0.88 uA to 1.11 uA. VREF now falls to VSS in power-down and a header cuts
+the amplifier's diodes, so the path holds two off devices. The powerdown bench
+gives 0.94 uA at ff_hot.
+
+IF amplifier: sections lost while the netlist was split
+-------------------------------------------------------
+
+When if_amp was split into if_stage and if_cmfb by a script, the common-mode
+replica and the pre-charge were dropped with the old bleed section. The pair's
+gates then sat at 0.49 V, and the compress bench at ss_cold gave -4.6 dB of
+gain. The sections were restored and the netlist compared with the previous
+version line by line.
+
+Start-up testbench: FAST and BOOST held low
+-------------------------------------------
+
+The first start-up run of the common-mode loop held FAST and BOOST low, as the
+bench did for the LO stage. The IF output then stayed near VDD for 150 ns,
+because the pair's gates charge through R_if without the pre-charge. That is
+not the loop's own start-up, so the bench now drives FAST and BOOST for the
+shortest window that the sequencer gives (62.5 ns). The output common mode is
+then within 10 mV of final 67 to 69 ns after EN.
+
+Measurement: a drifting signal read as settled
+----------------------------------------------
+
+The start-up measurement took the final value from the end of the run, so a
+slow exponential still moving at the end was reported as settled. A synthetic
+test with a 200 ns time constant showed it. The measurement now fails when the
+last two windows of 20 LO periods differ by more than a quarter of the band.

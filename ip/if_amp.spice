@@ -1,4 +1,4 @@
-.subckt if_amp XP XN IFP IFN NBIAS EN FAST BOOST VDD VSS
+.subckt if_stage XP XN IFP IFN CTRL NGATE ENB NBIAS EN FAST BOOST VDD VSS
 
 * LOCAL INVERSES
 XIEP ENB EN VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1
@@ -57,8 +57,11 @@ XRLN VDD IFN VSS rppd w=2u l=53.6u
 
 * LOAD BLEED
 * PMOS sources carry three quarters of the pair current, so the loads can be 7 kohm with only 0.4 V across them.
-XPBP IFP PBIAS VDD VDD sg13_lv_pmos w=41u l=0.5u ng=41 ; 205 uA
-XPBN IFN PBIAS VDD VDD sg13_lv_pmos w=41u l=0.5u ng=41
+* The common-mode loop sets most of it through CTRL. The fixed part from PBIAS centres the loop at tt.
+XPBP IFP PBIAS VDD VDD sg13_lv_pmos w=13u l=0.5u ng=13 ; 65 uA
+XPBN IFN PBIAS VDD VDD sg13_lv_pmos w=13u l=0.5u ng=13
+XPCP IFP CTRL VDD VDD sg13_lv_pmos w=32u l=0.5u ng=32 ; 160 uA, four times the loop's diode
+XPCN IFN CTRL VDD VDD sg13_lv_pmos w=32u l=0.5u ng=32
 
 * COMMON-MODE REPLICA
 XPRS CM PBIAS VDD VDD sg13_lv_pmos w=7u l=0.5u ng=7 ; 35 uA, one pair finger
@@ -74,4 +77,43 @@ XBSW CM BOOSTB BTOP VDD sg13_lv_pmos w=10u l=0.13u ng=2
 XBPR CM CM SBST VSS sg13_lv_nmos w=7.2u l=0.18u ng=6
 XBRS SBST BRET VSS rppd w=2u l=9.2u ; 1.2 kohm
 XBNS BRET BOOST VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+.ends if_stage
+
+
+.subckt if_cmfb IFP IFN CTRL NGATE EN ENB VDD VSS
+
+* COMMON-MODE SENSE
+* The capacitors bypass the sense resistors above a few MHz. Without them the input pair's
+* gates and the resistors put a pole near 100 MHz, close to the loop's crossover.
+XRSP IFP SENSE VSS rhigh w=0.5u l=35u ; about 100 kohm, 40 times the load per side
+XRSN IFN SENSE VSS rhigh w=0.5u l=35u
+XCFP IFP SENSE cap_cmim w=5.8u l=5.8u ; 50 fF
+XCFN IFN SENSE cap_cmim w=5.8u l=5.8u
+
+* REFERENCE
+* VREF is a third of VDD below VDD, so the loads' drop follows the supply. That keeps the bleeds
+* in saturation at 1.32 V and the pair out of triode at 1.08 V.
+XMVS VTOP ENB VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 ; VREF at VSS in power-down
+XRVT VTOP VREF VSS rppd w=0.5u l=60u ; 31 kohm units, 13 uA
+XRVM VREF VMID VSS rppd w=0.5u l=60u
+XRVB VMID VSS VSS rppd w=0.5u l=60u
+
+* ERROR AMPLIFIER
+XMCT CTAIL NGATE VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8 ; 80 uA
+XMCS SDIODE SENSE CTAIL VSS sg13_lv_nmos w=8u l=0.25u ng=4
+XMCR CTRL VREF CTAIL VSS sg13_lv_nmos w=8u l=0.25u ng=4
+XPCS SDIODE SDIODE DIODES VDD sg13_lv_pmos w=8u l=0.5u ng=8 ; keeps both input drains at one Vgs
+XPCD CTRL CTRL DIODES VDD sg13_lv_pmos w=8u l=0.5u ng=8 ; 40 uA
+
+* POWER-DOWN
+* The off tail leaks 0.2 uA at ff_hot when its drain is pulled up, so in power-down VREF falls
+* to VSS and the diodes' header opens. The loop takes up the header's 10 mV in operation.
+XPCH DIODES ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XPCU CTRL EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; bleed trim off
+.ends if_cmfb
+
+
+.subckt if_amp XP XN IFP IFN NBIAS EN FAST BOOST VDD VSS
+Xstage XP XN IFP IFN CTRL NGATE ENB NBIAS EN FAST BOOST VDD VSS if_stage
+Xcmfb IFP IFN CTRL NGATE EN ENB VDD VSS if_cmfb
 .ends if_amp

@@ -16,7 +16,7 @@ Cwire_pd PD VSS 15f
 
 .subckt makring_analog RFP RFN LOP LON IFP IFN IBIAS EN FAST BOOST VDD VSS
 Xbuffer LOP LON EN DP DN VDD_LO VSS lo_buffer
-Xcore RFP RFN DP DN XP XN GP GN IBIAS EN FAST BOOST VDD_CORE VSS mixer_core
+Xcore RFP RFN DP DN XP XN IBIAS EN FAST BOOST VDD_CORE VSS mixer_core
 Xif XP XN IFP IFN IBIAS EN FAST BOOST VDD_IF VSS if_amp
 
 * SUPPLY STRAPS
@@ -26,15 +26,13 @@ Rstrap_core VDD VDD_CORE 0.5
 Rstrap_if VDD VDD_IF 0.5
 
 * WIRE LOADS
-* Pads to the core and the core's boundary nets. The core's internal nets get theirs from extraction once it is drawn.
+* Pads to the core and the routes between blocks. Nets inside the drawn core get theirs from extraction.
 Cwire_rfp RFP VSS 40f
 Cwire_rfn RFN VSS 40f
 Cwire_lop LOP VSS 40f
 Cwire_lon LON VSS 40f
 Cwire_dp DP VSS 15f
 Cwire_dn DN VSS 15f
-Cwire_gp GP VSS 10f
-Cwire_gn GN VSS 10f
 Cwire_xp XP VSS 25f
 Cwire_xn XN VSS 25f
 Cwire_ifp IFP VSS 30f

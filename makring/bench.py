@@ -124,6 +124,8 @@ def compress(folder, vdd):
     if "hf_product_dbc" not in figures:
         raise MeasurementError("no step at -14 dBm for the 4.7 GHz product")
     figures["small_signal_gain_db"] = float(np.mean(gains[:2]))
+    # the tone averages out over the whole IF period of the first window
+    figures["if_offset_mv"] = window_mean(time, vector(data, "if_diff"), sweep[0][2], sweep[0][2] + IF_PERIOD) * 1e3
     point = compression_point(powers, gains)
     if point is None:
         raise MeasurementError(f"no 1 dB compression up to {max(powers):.1f} dBm; widen the sweep")
@@ -131,8 +133,8 @@ def compress(folder, vdd):
     return figures
 
 
-def leakage(folder, vdd):
-    data = load(folder, "leakage.raw")
+def lo_at_rf(data):
+    """LO power delivered into both RF terminations, and its distance below the available LO."""
     time = vector(data, "time")
     start = time[-1] - IF_PERIOD
     delivered = 0.0
@@ -141,6 +143,19 @@ def leakage(folder, vdd):
         delivered += amplitude ** 2 / (2 * TERMINATION)
     delivered_dbm = 10 * math.log10(delivered / 1e-3)
     return {"lo_at_rf_dbm": delivered_dbm, "lo_rf_db": LO_AVAILABLE_DBM - delivered_dbm}
+
+
+def leakage(folder, vdd):
+    data = load(folder, "leakage.raw")
+    figures = lo_at_rf(data)
+    time = vector(data, "time")
+    start = time[-1] - IF_PERIOD
+    figures["if_offset_mv"] = window_mean(time, vector(data, "if_diff"), start, time[-1]) * 1e3
+    return figures
+
+
+def core(folder, vdd):
+    return lo_at_rf(load(folder, "core.raw"))
 
 
 def gain_track(time, output, start, stop):
@@ -199,8 +214,9 @@ def rising_edge(time, value, level):
     return time[i] + (level - value[i]) / (value[i + 1] - value[i]) * (time[i + 1] - time[i])
 
 
-def startup(folder, vdd, band=0.02):
-    """Time from EN rising until each first-stage input, averaged over one LO period, stays within band of its final value."""
+def startup(folder, vdd, band=0.02, cm_band=0.01):
+    """Time from EN rising until each first-stage input, and the IF output common mode,
+    averaged over one LO period, stay within their bands of their final values."""
     data = load(folder, "startup.raw")
     time = vector(data, "time")
     enable = rising_edge(time, vector(data, "enable"), vdd / 2)
@@ -209,18 +225,23 @@ def startup(folder, vdd, band=0.02):
     period = 1 / F_LO
     stop = time[-1]
     ends = np.arange(enable + period, stop + 1e-15, period / 4)
-    figures = {}
-    times = []
-    for side in ("input_p", "input_n"):
-        value = vector(data, side)
+
+    def settled_after_enable(name, tolerance):
+        value = vector(data, name)
         averages = np.array([window_mean(time, value, end - period, end, 1e-12) for end in ends])
         final = window_mean(time, value, stop - 20 * period, stop, 1e-12)
-        settled = settling_time(ends, averages, final, band)
+        earlier = window_mean(time, value, stop - 40 * period, stop - 20 * period, 1e-12)
+        if abs(final - earlier) > tolerance / 4:
+            raise MeasurementError(f"{name} still drifts at the end of the run")
+        settled = settling_time(ends, averages, final, tolerance)
         if settled is None:
-            raise MeasurementError(f"{side} has not settled by the end of the run")
-        times.append((settled - enable) * 1e9)
-        figures[f"{side}_final_v"] = final
-    figures["settle_ns"] = worst_case(times)
+            raise MeasurementError(f"{name} has not settled by the end of the run")
+        figures[f"{name}_final_v"] = final
+        return (settled - enable) * 1e9
+
+    figures = {}
+    figures["settle_ns"] = worst_case([settled_after_enable(side, band) for side in ("input_p", "input_n")])
+    figures["cmfb_settle_ns"] = settled_after_enable("output_cm", cm_band)
     return figures
 
 
@@ -231,7 +252,7 @@ def worst_case(values):
     return max(values)
 
 
-BENCHES = {"chain": chain, "compress": compress, "leakage": leakage, "wakeup": wakeup,
+BENCHES = {"chain": chain, "compress": compress, "leakage": leakage, "core": core, "wakeup": wakeup,
            "startup": startup}
 
 

@@ -63,13 +63,25 @@ def test_missing_raw_fails_the_bench(tmp_path, monkeypatch):
     assert bench.main(["leakage"]) == 1
 
 
-def test_leakage_of_a_known_tone(tmp_path):
+@pytest.mark.parametrize("offset_mv", [7.0, -3.0])
+def test_leakage_of_a_known_tone(tmp_path, offset_mv):
     time = np.linspace(0, 100e-9, 40001)
     # 1 mV peak on each 50 ohm termination: 10 nW each, -47 dBm together
     side = 1e-3 * np.cos(2 * np.pi * bench.F_LO * time)
-    write_raw(tmp_path / "leakage.raw", {"time": time, "v(rfp)": side, "v(rfn)": -side})
+    if_diff = offset_mv * 1e-3 + 0.02 * np.sin(2 * np.pi * bench.F_IF * time)
+    write_raw(tmp_path / "leakage.raw", {"time": time, "v(rfp)": side, "v(rfn)": -side, "if_diff": if_diff})
     figures = bench.leakage(tmp_path, 1.2)
     assert figures["lo_rf_db"] == pytest.approx(47.0, abs=0.05)
+    assert figures["if_offset_mv"] == pytest.approx(offset_mv, abs=0.01)
+
+
+@pytest.mark.parametrize("plus, minus", [(2e-3, 0.5e-3), (0.5e-3, 2e-3)])
+def test_core_leakage_sums_both_sides(tmp_path, plus, minus):
+    time = np.linspace(0, 100e-9, 40001)
+    carrier = np.cos(2 * np.pi * bench.F_LO * time)
+    write_raw(tmp_path / "core.raw", {"time": time, "v(rfp)": plus * carrier, "v(rfn)": -minus * carrier})
+    delivered_dbm = 10 * math.log10((plus ** 2 + minus ** 2) / 100 / 1e-3)
+    assert bench.core(tmp_path, 1.2)["lo_rf_db"] == pytest.approx(-delivered_dbm, abs=0.02)
 
 
 def test_compression_steps(tmp_path):
@@ -86,7 +98,7 @@ def test_compression_steps(tmp_path):
     x_1db = math.sqrt(2 * 100 * 1e-3 * 10 ** (-12 / 10))
     cubic = 0.145 * gain / x_1db ** 2
     output_peak = gain * available_peak - 0.75 * cubic * available_peak ** 3
-    if_diff = output_peak * np.sin(2 * np.pi * bench.F_IF * time)
+    if_diff = -0.012 + output_peak * np.sin(2 * np.pi * bench.F_IF * time)
     gate_diff = (available_peak * np.sin(2 * np.pi * bench.F_IF * time)
                  + 0.01 * available_peak * np.sin(2 * np.pi * (bench.F_LO + bench.F_RF) * time))
     write_raw(tmp_path / "compress.raw", {"time": time, "if_diff": if_diff, "gate_diff": gate_diff,
@@ -94,3 +106,33 @@ def test_compression_steps(tmp_path):
     figures = bench.compress(tmp_path, 1.2)
     assert figures["ip1db_dbm"] == pytest.approx(-12.0, abs=0.3)
     assert figures["hf_product_dbc"] == pytest.approx(-40.0, abs=0.1)
+    assert figures["if_offset_mv"] == pytest.approx(-12.0, abs=0.01)
+
+
+def startup_vectors(input_tau, cm_tau, stop=150e-9, points=150001):
+    time = np.linspace(0, stop, points)
+    after = np.clip(time - 10e-9, 0, None)
+    lo = 0.05 * np.sin(2 * np.pi * bench.F_LO * time)
+    return {
+        "time": time,
+        "enable": np.where(time < 10e-9, 0.0, 1.2),
+        "input_p": 0.6 * (1 - np.exp(-after / input_tau)) + lo,
+        "input_n": 0.6 * (1 - np.exp(-after / input_tau)) - lo,
+        "output_cm": 0.8 + 0.4 * np.exp(-after / cm_tau),
+    }
+
+
+@pytest.mark.parametrize("input_tau, cm_tau", [(2e-9, 8e-9), (8e-9, 2e-9)])
+def test_startup_settling_of_each_signal(tmp_path, input_tau, cm_tau):
+    write_raw(tmp_path / "startup.raw", startup_vectors(input_tau, cm_tau))
+    figures = bench.startup(tmp_path, 1.2)
+    # an exponential is within its band after tau * ln(step / band), plus the one-period average
+    period_ns = 1e9 / bench.F_LO
+    assert figures["settle_ns"] == pytest.approx(input_tau * 1e9 * math.log(0.6 / 0.02), abs=period_ns)
+    assert figures["cmfb_settle_ns"] == pytest.approx(cm_tau * 1e9 * math.log(0.4 / 0.01), abs=period_ns)
+
+
+def test_startup_without_settling_fails(tmp_path):
+    write_raw(tmp_path / "startup.raw", startup_vectors(2e-9, 200e-9))
+    with pytest.raises(bench.MeasurementError):
+        bench.startup(tmp_path, 1.2)
