@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer venv layout rules test chain signoff check plots blocks crossings clean
+.PHONY: all sequencer venv layout rules test chain signoff check plots blocks crossings schematic-figures clean
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -70,6 +70,11 @@ check: all
 plots: venv layout
 	$(PYTHON) scripts/plots.py
 	$(PYTHON) layout/plot.py build/layout/mixer_core.gds doc/layout.png
+
+# the benches that simulate the drawn core, on its schematic, for the README's side-by-side table
+schematic-figures: all
+	signoff sim signoff/makring.toml chain compress leakage wakeup powerdown startup --schematic -j 6 \
+		--out build/schematic
 
 # one-block testbenches at one corner, outside sign-off: make blocks CORNER=ss_cold
 CORNER ?= tt

@@ -2,13 +2,15 @@ Design review
 =============
 
 The plan was read by reviewers who had no part in it, working concrete cases
-by hand. Their findings R1 to R11 were fixed in the plan before the circuits
-were drawn. A second reading of the plan and the specification gave R12 to
-R14, which concern the wake-up testbench. The table gives each failing case,
-its severity, the fix, and the testbench or test that covers it with its
-present result. Figures are from the schematic netlist, in the clean-clone
-``signoff run signoff/makring.toml`` of 2026-12-24, given as tt / ss_cold /
-ff_hot unless stated.
+through it. Their findings R1 to R11 were fixed in the plan before the
+circuits were drawn. A second reading of the plan and the specification gave
+R12 to R14, which concern the wake-up testbench. An independent reading of
+the IF amplifier's PMOS bleeds, an addition to the plan, gave R15 and R16.
+The table gives each failing case, its severity, the fix, and the testbench
+or test that covers it with its present result. Figures are from
+``signoff run -j 6 signoff/makring.toml`` of 2026-12-25, with the drawn
+mixer_core extracted in every bench that holds it (the stability bench holds
+only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -27,7 +29,7 @@ ff_hot unless stated.
      - C_h of 3 pF differential across XP/XN in if_amp (two cmim plates in
        antiparallel), pole near 210 MHz.
      - ``input_p1db`` at every corner and the own row
-       ``hold_capacitor_products`` (compress bench). Met: products -31.8 / -34.1 / -30.6 dBc (tt / ss_cold / ff_hot, limit -20 dBc); P1dB -9.9 / -11.4 / -9.0 dBm.
+       ``hold_capacitor_products`` (compress bench). Met: products -32.2 / -34.7 / -30.8 dBc (limit -20 dBc); P1dB -10.4 / -11.3 / -9.2 dBm.
    * - R2
      - At ss_cold a fixed 0.7 V on the IF pair's gates leaves the tail in
        triode, costing gain and P1dB.
@@ -35,13 +37,13 @@ ff_hot unless stated.
      - Gate common mode from a replica of one pair finger at the pair's
        current density, stacked on an rppd drop for the tail's V_DS.
      - ``tail_saturation`` (chain bench prints V_DS less V_dsat from the tail
-       device's operating point). Met: 109 / 82 / 116 mV of V_DS above V_dsat.
+       device's operating point). Met: 109 / 85 / 113 mV of V_DS above V_dsat.
    * - R3
      - At ff_hot, rhigh loads fall to 0.65 of nominal and gm drops hot, so the
        chain gives 4.3 to 5.2 dB.
      - serious
      - rppd loads and R_if, 12 dB or more at tt.
-     - ``conversion_gain`` at every corner. Met: 12.70 / 13.34 / 11.92 dB.
+     - ``conversion_gain`` at every corner. Met: 12.71 / 13.41 / 11.99 dB.
    * - R4
      - In power-down at ff_hot, a boost leg keyed by FAST, the antiphase pair
        fighting clamped stages, or a clamped first stage draw tens of uA.
@@ -49,7 +51,7 @@ ff_hot unless stated.
      - BOOST is FAST and not PD. Every LO buffer stage and the antiphase
        latch are cut by EN header and footer switches. lo_final's only supply
        path is a header, and clamps hold its outputs low.
-     - ``powerdown_current`` (ff_hot) and ``powerdown_current_tt``. Met: 0.88 uA at ff_hot, 0.39 uA at tt (sequencer cells included).
+     - ``powerdown_current`` (ff_hot) and ``powerdown_current_tt``. Met: 0.94 uA at ff_hot, 0.40 uA at tt (sequencer cells included); 0.76 uA at ff, 85 C, 1.08 V (crossing run, schematic).
    * - R5
      - With IBIAS on in power-down and every bias leg cut, the bias source
        drives its pin to an absurd voltage.
@@ -95,7 +97,7 @@ ff_hot unless stated.
      - The first power budget split was wrong between taper and final stage.
      - moderate
      - Budget lines corrected.
-     - ``active_power`` and each block's current from the chain bench. Met: 1.54 / 1.12 / 1.96 mW; lo_buffer 362 uA, mixer_core 307 uA, if_amp 607 uA, sequencer 1.1 uA at tt.
+     - ``active_power`` and each block's current from the chain bench. Met: 1.68 / 1.23 / 2.13 mW; lo_buffer 354 uA, mixer_core 340 uA, if_amp 697 uA, sequencer 1.1 uA at tt.
    * - R12
      - The wake-up bench took its final gain from the tail of a 300 ns run.
        With a 300 ns bias time constant the row would pass while the gain
@@ -105,7 +107,7 @@ ff_hot unless stated.
        static enables (tie cells), taken once consecutive IF periods agree
        within 0.05 dB. The settling time is the window end after which the
        gain stays within 1 dB of it.
-     - wakeup bench, ``final_gain_db``. Final gain 12.68 / 13.23 / 11.88 dB; wake-up 125 / 121 / 117 ns (limit 200 ns).
+     - wakeup bench, ``final_gain_db``. Final gain 12.70 / 13.30 / 11.95 dB; wake-up 125 / 121 / 117 ns (limit 200 ns).
    * - R13
      - Wake-up was run only with PD released just after a CLK edge, which
        gives the longest FAST window and hides incomplete charging.
@@ -134,10 +136,12 @@ ff_hot unless stated.
        100 kohm rhigh resistors, compares the mean with a VREF a third of
        VDD below VDD, and trims 160 uA of each side's bleed. Loop gain 13 to
        15 dB.
-     - Crossing run of the compress bench at that corner (doc/crossings.rst):
-       P1dB -11.6 dBm, gain 11.7 dB. Own rows ``cmfb_stability`` (66 / 68 /
-       70 degrees, ss_cold / tt / ff_hot) and ``cmfb_startup`` (67 / 68 /
-       69 ns).
+     - Crossing run of the compress bench at that corner (schematic,
+       doc/crossings.rst): P1dB -11.6 dBm, gain 11.6 dB. Own rows
+       ``cmfb_stability`` (67.8 / 65.6 / 69.9 degrees; 63.5 degrees at the
+       worst crossing, ss, -40 C, 1.32 V, bcs) and ``cmfb_startup`` (68 / 67
+       / 69 ns to within 10 mV of the final output common mode). Planted
+       fault ``cmfb_bypass_dropped`` must fail ``cmfb_stability``.
    * - R16
      - At ss_cold the bleed-to-tail ratio rests on two 1 um² devices, so
        mismatch moves the load drop by 55 to 85 mV sigma. Over ten seeds
@@ -145,10 +149,11 @@ ff_hot unless stated.
      - serious
      - As R15. The loop holds the drop to VREF, whose divider and input
        pair match far better than the ratio of two currents.
-     - Own row ``input_p1db_mismatch`` (ten seeds at ss_cold): -10.6 to
-       -11.2 dBm. The IF output's differential offset over the same seeds is
-       printed by the own row ``if_offset_compress`` (-24 to +35 mV, 17 mV
-       sigma).
+     - Own row ``input_p1db_mismatch`` (ten seeds at ss_cold, extracted
+       core): -11.1 to -11.6 dBm. The IF output's differential offset over
+       the same seeds is printed by the stretch row ``if_offset_compress``
+       (-9.9 to +35.6 mV, 16 mV sample sigma), and over the ten leakage seeds
+       at tt by ``if_offset_leakage`` (-8.7 to +32.7 mV).
 
 Notes
 -----

@@ -165,3 +165,31 @@ The start-up measurement took the final value from the end of the run, so a
 slow exponential still moving at the end was reported as settled. A synthetic
 test with a 200 ns time constant showed it. The measurement now fails when the
 last two windows of 20 LO periods differ by more than a quarter of the band.
+
+Layout: Metal3 pad of the FAST via stack below the minimum area
+----------------------------------------------------------------
+
+The first DRC run of the drawn core found one error, M3.d at (18.8, 12.0): the
+FAST route rises from Metal2 to Metal4 through a 0.3 by 0.3 um Metal3 pad,
+0.09 um², where the kit asks for 0.144 um². The pad was made 0.3 by 0.5 um
+(0.15 um²), which keeps 0.55 um from the GN route beside it. The next
+``signoff run signoff/mixer_core.toml`` had no DRC error and an LVS match.
+
+Block testbenches: the core's groups unknown to sign-off
+--------------------------------------------------------
+
+Once mixer_core was one cell with its groups inside, the LO and ring block
+benches, which instantiate lo_final, lo_coupling, quad and gate_bias on
+their own, stopped with "unknown subckt" in the first crossing run, because
+the sign-off configuration lists only mixer_core. The crossing configuration
+that ``scripts/crossings.py`` writes now lists the four groups as cells of
+their own; the sign-off configuration is unchanged.
+
+Block testbenches: IF amplifier probes on the old node names
+------------------------------------------------------------
+
+The IF block bench still probed the pair's gates and tail as ``xr.gp`` and
+``xc.gn`` after if_amp became a wrapper of if_stage and if_cmfb. ngspice made
+new floating nodes of those names and the operating point failed with a
+singular matrix at every crossing corner. The probes now name
+``xr.xstage.*`` and ``xc.xstage.*``.

@@ -35,6 +35,8 @@ BLOCK_BENCHES = [
     ("if_block", "benches/blocks/if_amp.sp"),
 ]
 
+CORE_GROUPS = ["quad", "lo_final", "lo_coupling", "gate_bias"]
+
 # run folder, benches, corners; ss_cold of sign-off is the slow, cold, low-supply crossing
 RUNS = [
     ("blocks", ["lo_block", "ring_block", "if_block", "stability", "startup", "compress"],
@@ -57,6 +59,9 @@ def write_config():
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         if passives:
             lines += [f'{kind} = "{passives}"' for kind in ("res", "cap", "hbt")]
+    # The block benches instantiate the core's groups, which sign-off knows only inside mixer_core.
+    for cell in CORE_GROUPS:
+        lines += ["", "[[cell]]", f'name = "{cell}"', f'schematic = "ip/{cell}.spice"']
     for name, deck in BLOCK_BENCHES:
         lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"']
     FOLDER.mkdir(parents=True, exist_ok=True)

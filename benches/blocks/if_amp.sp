@@ -104,10 +104,10 @@ RCF 0 fastc 50
 RCB 0 boostc 50
 XC xpc xnc ifpc ifnc nbc enc fastc boostc vdd 0 if_amp
 XLC ifpc ifnc if_load
-BGC gc 0 v=(v(xc.gp)-v(xc.gn))*cos(2*pi*f_if*time)
-BGS gs 0 v=(v(xc.gp)-v(xc.gn))*sin(2*pi*f_if*time)
-BHC hc 0 v=(v(xc.gp)-v(xc.gn))*cos(2*pi*f_hf*time)
-BHS hs 0 v=(v(xc.gp)-v(xc.gn))*sin(2*pi*f_hf*time)
+BGC gc 0 v=(v(xc.xstage.gp)-v(xc.xstage.gn))*cos(2*pi*f_if*time)
+BGS gs 0 v=(v(xc.xstage.gp)-v(xc.xstage.gn))*sin(2*pi*f_if*time)
+BHC hc 0 v=(v(xc.xstage.gp)-v(xc.xstage.gn))*cos(2*pi*f_hf*time)
+BHS hs 0 v=(v(xc.xstage.gp)-v(xc.xstage.gn))*sin(2*pi*f_hf*time)
 
 * POWER-DOWN COPY
 XID nbd vdd ibias_unit
@@ -132,23 +132,23 @@ BNE nb_err 0 v=v(nbr)-v(nbe)
 
 .tran 20p 700n
 .save v(ampr) v(ampb) v(wake_err) v(cmp_in) v(cmp_out) v(gc) v(gs) v(hc) v(hs) v(nbe) v(nbf) v(nb_err)
-+ i(VSA) i(VSD) v(xr.tail) v(xr.gp) v(xr.cm) v(ifpr) v(ifnr)
-+ @n.xr.xmt.nsg13_lv_nmos[vdss] @n.xr.xm1.nsg13_lv_nmos[vth] @n.xr.xm1.nsg13_lv_nmos[vdss]
++ i(VSA) i(VSD) v(xr.xstage.tail) v(xr.xstage.gp) v(xr.xstage.cm) v(ifpr) v(ifnr)
++ @n.xr.xstage.xmt.nsg13_lv_nmos[vdss] @n.xr.xstage.xm1.nsg13_lv_nmos[vth] @n.xr.xstage.xm1.nsg13_lv_nmos[vdss]
 
 * GAIN AND BIAS
 .meas tran amp_out find v(ampr) at=650n
 .meas tran gain_db param='20*log10(amp_out/20m)'
 .meas tran ifamp_power_uw avg par('-1e6*{vdd}*i(VSA)') from=600n to=700n
-.meas tran tail_vds_mv find par('1e3*v(xr.tail)') at=650n
-.meas tran tail_vdsat find @n.xr.xmt.nsg13_lv_nmos[vdss] at=650n
+.meas tran tail_vds_mv find par('1e3*v(xr.xstage.tail)') at=650n
+.meas tran tail_vdsat find @n.xr.xstage.xmt.nsg13_lv_nmos[vdss] at=650n
 .meas tran tail_vds_margin_mv param='tail_vds_mv-1e3*tail_vdsat'
-.meas tran pair_vgs find par('v(xr.gp)-v(xr.tail)') at=650n
-.meas tran pair_vds find par('v(ifnr)-v(xr.tail)') at=650n
-.meas tran pair_vth find @n.xr.xm1.nsg13_lv_nmos[vth] at=650n
-.meas tran pair_vdsat find @n.xr.xm1.nsg13_lv_nmos[vdss] at=650n
+.meas tran pair_vgs find par('v(xr.xstage.gp)-v(xr.xstage.tail)') at=650n
+.meas tran pair_vds find par('v(ifnr)-v(xr.xstage.tail)') at=650n
+.meas tran pair_vth find @n.xr.xstage.xm1.nsg13_lv_nmos[vth] at=650n
+.meas tran pair_vdsat find @n.xr.xstage.xm1.nsg13_lv_nmos[vdss] at=650n
 .meas tran pair_vov_mv param='1e3*(pair_vgs-pair_vth)'
 .meas tran pair_vds_margin_mv param='1e3*(pair_vds-pair_vdsat)'
-.meas tran cm_mv find par('1e3*v(xr.cm)') at=650n
+.meas tran cm_mv find par('1e3*v(xr.xstage.cm)') at=650n
 .meas tran out_cm_mv find par('500*(v(ifpr)+v(ifnr))') at=650n
 
 * COMPRESSION
