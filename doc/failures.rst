@@ -193,3 +193,22 @@ The IF block bench still probed the pair's gates and tail as ``xr.gp`` and
 new floating nodes of those names and the operating point failed with a
 singular matrix at every crossing corner. The probes now name
 ``xr.xstage.*`` and ``xc.xstage.*``.
+
+Block testbenches: ring bench stalled at a crossing
+---------------------------------------------------
+
+The ring block bench stopped at ss, -40 C, 1.32 V, bcs with "timestep too
+small" 120 ns into the run, on a node named pa_00. A 2 ps largest step let
+that corner finish, and the next crossing run then stopped the same way at
+ss_cold. The pa_ nodes are the B-sources that ngspice builds for par()
+expressions in measures, which here scaled supply currents by up to 1e9 and
+so took part in the time-step control. The bench now measures the plain
+currents and voltages and scales them as params. With its original 4 ps step
+it then ran at both corners that had stopped.
+
+Results table: ngspice statistics read as figures
+-------------------------------------------------
+
+The crossing report listed a figure "Stack" of 0, read from ngspice's
+"Stack = 0 bytes." statistics line. The figure reader now takes only
+lower-case names, as ngspice prints its measures.

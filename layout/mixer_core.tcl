@@ -1,24 +1,9 @@
-# mixer_core: the switching quad, the last LO stage, the gate coupling and the
-# gate-bias replica as one cell, for Magic in batch mode with the kit's magicrc:
-#   magic -dnull -noconsole -rcfile $KIT/libs.tech/magic/ihp-sg13g2.magicrc layout/mixer_core.tcl
-# Writes build/layout/mixer_core_raw.gds; layout/gds_fix.py then adds EXTBlock.
-#
-# Floorplan (um, lower-left corner of each group; the LO path and the quad share
-# the axis x = 18.2):
-#   lo_final      (11.4, 36.4)   DP, DN and EN enter from the top edge
-#   lo_coupling   ( 0.0, 12.6)   C_c and R_b mirrored about the axis
-#   quad          (10.65, 0.0)   RF and IF leave symmetrically towards the bottom edge
-#   gate_bias     (38.5, 0.0)    replica beside the quad, same orientation
-# The 1.9 um between the quad and lo_coupling carries GP, GN, VB and FAST.
-
 set root [file dirname [file normalize [info script]]]
 foreach part {devices quad lo_final lo_coupling gate_bias} {
     source [file join $root $part.tcl]
 }
 
-namespace eval core {
-    variable axis 18.2
-}
+namespace eval core {}
 
 proc core::rect {layer x1 y1 x2 y2} {
     box values ${x1}um ${y1}um ${x2}um ${y2}um
@@ -46,6 +31,9 @@ proc draw_mixer_core {} {
     draw_lo_coupling
     draw_gate_bias
 
+    # PLACEMENT
+    # The LO path and the quad share the axis x = 18.2, and the 1.9 um gap between the quad and
+    # lo_coupling carries GP, GN, VB and FAST.
     cellname create mixer_core
     place mixer_core quad Xquad 10.65 0.0
     place mixer_core lo_coupling Xcoupling 0.0 12.6
@@ -144,6 +132,8 @@ proc draw_mixer_core {} {
     core::pin VSS 12 metal1 80.8 0.2 81.2 0.5
 }
 
+# GDS OUT
+# layout/gds_fix.py adds the EXTBlock that Magic leaves out of the rppd resistors.
 draw_mixer_core
 load mixer_core
 select top cell

@@ -18,7 +18,8 @@ RUNS = Path("build/signoff/makring/spec")
 SCHEMATIC_RUNS = Path("build/schematic/spec")
 CORE_USERS = re.compile(r"^[X+].*\b(makring|makring_analog|mixer_core)\s*$", re.IGNORECASE | re.MULTILINE)
 CORNERS = ("tt", "ss_cold", "ff_hot")
-LINE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\b")
+# ngspice lower-cases measure names; capitalised lines such as "Stack = 0 bytes." are its statistics
+LINE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\b")
 
 
 def figures(folder):

@@ -68,22 +68,29 @@ Xbiaso ibiaso 0 0 vbo vddo 0 gate_bias
 Bcos ifcos 0 v = v(xp,xn)*cos(2*pi*fif*time)
 Bsin ifsin 0 v = v(xp,xn)*sin(2*pi*fif*time)
 Bdev vbdev 0 v = abs(v(vb)-v(vbr))
+Bboost vbboost 0 v = v(vb)-v(vbr)
 
-.save v(xp) v(xn) v(vb) v(vbr) v(ibias) v(ibiasi) i(vdd) i(vddi) i(vddo) v(ifcos) v(ifsin) v(vbdev)
+.save v(xp) v(xn) v(vb) v(vbr) v(ibias) v(ibiasi) i(vdd) i(vddi) i(vddo) v(ifcos) v(ifsin) v(vbdev) v(vbboost)
 .tran 2p {twin+2*tif+0.5n} 0 4p
 
 * POWER-DOWN
-.meas tran ipd_ibias_ua avg par('-i(vddi)*1e6') from=twin to={twin+2*tif}
+* Scaled figures are taken as params. A par() expression becomes a node of the transient, and
+* with currents scaled by 1e6 and 1e9 the run stopped on "timestep too small" at two corners.
+.meas tran ipd_ibias avg i(vddi) from=twin to={twin+2*tif}
+.meas tran ipd_ibias_ua param='-ipd_ibias*1e6'
 .meas tran vibias_pd avg v(ibiasi) from=twin to={twin+2*tif}
-.meas tran ipd_leak_na avg par('-i(vddo)*1e9') from=twin to={twin+2*tif}
+.meas tran ipd_leak avg i(vddo) from=twin to={twin+2*tif}
+.meas tran ipd_leak_na param='-ipd_leak*1e9'
 
 * ACTIVE
 .meas tran vb_final avg v(vb) from=twin to={twin+2*tif}
 .meas tran vibias_on avg v(ibias) from=twin to={twin+2*tif}
-.meas tran p_bias_uw avg par('-i(vdd)*vdd*1e6') from=twin to={twin+2*tif}
+.meas tran i_bias avg i(vdd) from=twin to={twin+2*tif}
+.meas tran p_bias_uw param='-i_bias*vdd*1e6'
 
 * WAKE-UP
-.meas tran vb_boost_mv find par('(v(vb)-v(vbr))*1e3') at=67n
+.meas tran vb_boost find v(vbboost) at=67n
+.meas tran vb_boost_mv param='vb_boost*1e3'
 .meas tran t_cross when v(vbdev)=5m fall=last
 .meas tran vb_settle_ns param='(t_cross-ten)*1e9'
 
