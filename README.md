@@ -283,7 +283,10 @@ its last file.
 | stability (AC) | - | about 1 s | - |
 
 The spec check of that run took 502 s, and `signoff/mixer_core.toml` about
-20 s. The sequencer's cells make a deck about three times as slow per
+20 s. The whole `.ci/run` on a clean clone with an empty HOME (apt,
+synthesis, Python environment, layout, pytest, rule script, both sign-off
+configurations, all eight cores) took 7 min 44 s of wall time on 2026-12-25,
+of which 423 s were the spec check of `signoff/makring.toml`. The sequencer's cells make a deck about three times as slow per
 simulated ns, which is why the other benches tie EN, FAST and BOOST with tie
 cells. The wake-up bench is the longest run and sets the wall time.
 
