@@ -1,42 +1,8 @@
-namespace eval lo_coupling {
-    variable axis 18.2
-}
-
-# DRAWING HELPERS
-
-proc lo_coupling::rect {layer x1 y1 x2 y2} {
-    variable axis
-    box [expr {$axis + $x1}]um ${y1}um [expr {$axis + $x2}]um ${y2}um
-    paint $layer
-}
-
-# Paints a box on the left of the axis and its mirror image on the right.
-proc lo_coupling::pair {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-}
+axis_helpers lo_coupling 18.2
 
 # Via of one cut between two metals, centred at (x, y), with its mirror image.
 proc lo_coupling::via_pair {via x y} {
     pair $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc lo_coupling::put {cell instance x y {orient 0}} {
-    variable axis
-    load $cell
-    select top cell
-    lassign [box values] llx lly urx ury
-    if {$orient eq "h"} {
-        set llx [expr {-$urx}]
-    }
-    place lo_coupling $cell $instance [expr {$axis + $x + $llx}] [expr {$y + $lly}] $orient
-}
-
-proc lo_coupling::label_port {name layer x1 y1 x2 y2 index} {
-    variable axis
-    box [expr {$axis + $x1}]um ${y1}um [expr {$axis + $x2}]um ${y2}um
-    label $name c $layer
-    port make $index
 }
 
 proc draw_lo_coupling {} {

@@ -1,38 +1,4 @@
-namespace eval lo_final {
-    variable axis 6.8
-}
-
-# DRAWING HELPERS
-
-proc lo_final::rect {layer x1 y1 x2 y2} {
-    variable axis
-    box [expr {$axis + $x1}]um ${y1}um [expr {$axis + $x2}]um ${y2}um
-    paint $layer
-}
-
-# Paints a box on the left of the axis and its mirror image on the right.
-proc lo_final::pair {layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
-}
-
-proc lo_final::put {cell instance x y {orient 0}} {
-    variable axis
-    load $cell
-    select top cell
-    lassign [box values] llx lly urx ury
-    if {$orient eq "h"} {
-        set llx [expr {-$urx}]
-    }
-    place lo_final $cell $instance [expr {$axis + $x + $llx}] [expr {$y + $lly}] $orient
-}
-
-proc lo_final::label_port {name layer x1 y1 x2 y2 index} {
-    variable axis
-    box [expr {$axis + $x1}]um ${y1}um [expr {$axis + $x2}]um ${y2}um
-    label $name c $layer
-    port make $index
-}
+axis_helpers lo_final 6.8
 
 proc draw_lo_final {} {
     # DEVICES

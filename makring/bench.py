@@ -108,8 +108,9 @@ def compress(folder, vdd):
     """Gain at each RF power step, and the 4.7 GHz products at the IF pair's gates at -14 dBm."""
     data = load(folder, "compress.raw")
     time = vector(data, "time")
+    output = vector(data, "if_diff")
     gates = vector(data, "gate_diff")
-    sweep = gain_steps(time, vector(data, "if_diff"), vector(data, "rf_amplitude"))
+    sweep = gain_steps(time, output, vector(data, "rf_amplitude"))
     powers = [power for power, _, _ in sweep]
     gains = [gain for _, gain, _ in sweep]
     figures = {}
@@ -125,7 +126,7 @@ def compress(folder, vdd):
         raise MeasurementError("no step at -14 dBm for the 4.7 GHz product")
     figures["small_signal_gain_db"] = float(np.mean(gains[:2]))
     # the tone averages out over the whole IF period of the first window
-    figures["if_offset_mv"] = window_mean(time, vector(data, "if_diff"), sweep[0][2], sweep[0][2] + IF_PERIOD) * 1e3
+    figures["if_offset_mv"] = window_mean(time, output, sweep[0][2], sweep[0][2] + IF_PERIOD) * 1e3
     point = compression_point(powers, gains)
     if point is None:
         raise MeasurementError(f"no 1 dB compression up to {max(powers):.1f} dBm; widen the sweep")
