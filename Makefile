@@ -7,7 +7,8 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer venv layout rules test chain signoff check plots blocks crossings schematic-figures clean
+.PHONY: all sequencer venv layout rules test chain model logic flow two-tone signoff check plots datasheet blocks crossings \
+	schematic-figures clean
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -51,6 +52,22 @@ test: all
 chain: all
 	signoff sim signoff/makring.toml chain --corner tt
 
+# the model against the transistors at every corner
+model: all
+	signoff sim signoff/makring.toml model -j 3
+
+# the sequencer's Icarus testbench and reset test, and its stock OpenROAD flow
+logic: sequencer
+	signoff sim signoff/makring.toml logic
+
+flow: venv
+	signoff sim signoff/makring.toml flow
+
+# the model's polynomial against a two-tone run of the chain at typical, outside CI
+two-tone: all
+	$(PYTHON) scripts/crossings.py config
+	signoff sim build/crossings/crossings.toml two_tone --corner tt --samples 0 --out build/two_tone
+
 signoff: all
 	signoff run signoff/makring.toml
 
@@ -65,6 +82,10 @@ check: all
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; signoff run $$config; \
 	done
+
+# the datasheet, from the same run folders, the two-tone run and the plots
+datasheet: plots
+	$(PYTHON) scripts/datasheet.py
 
 # datasheet plots from the raw files of the last whole sign-off run, and the drawn core
 plots: venv layout

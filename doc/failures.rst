@@ -212,3 +212,58 @@ Results table: ngspice statistics read as figures
 The crossing report listed a figure "Stack" of 0, read from ngspice's
 "Stack = 0 bytes." statistics line. The figure reader now takes only
 lower-case names, as ngspice prints its measures.
+
+Model: LO feedthrough 12 dB short of the seeds
+----------------------------------------------
+
+The first feedthrough model took only random mismatch, with sensitivities
+from the schematic groups: both switches of one gate node shifted together,
+C_c, the final inverter's trip point, and the self-biased first stage's trip
+point acting on the LO sine. It gave a median of 76.7 dB below the LO at tt,
+where the ten-seed leakage run has a median of 63.2 dB. Three causes were
+found. The extracted core leaks 64.6 dB below the LO with no mismatch at all
+(leakage bench with mismatch off, tt), so the drawn core's own imbalance is
+the largest single term. The first stage sits at its own trip point through
+its feedback resistor, so its offset cancels, and it is the first taper
+inverter's trip point, crossed by the first stage's slow output, that moves
+the edge. The kit also draws a channel length for every device (2 nm sigma),
+which moves a switch's gate charge more than its threshold does. The model
+now takes the systematic phasor from the ring run of the extracted core, and
+the switches' threshold and length terms from copies of the quad in which
+one switch is perturbed. It gives a median of 64.4 dB and an expected worst
+of ten of 60.9 dB, against 63.2 dB and 54.6 dB in the seed run. Diagnostic
+mismatch runs of the schematic groups (outside CI, deck not kept, tt, eight
+draws each) put the random part at 66.9 dB median with lo_buffer in the path
+and 72.0 dB with ideal drive at lo_final, so the lo_buffer devices that the
+model leaves out (the cross-coupled pair and the second taper stage) carry
+part of the remaining difference.
+
+Model: wake-up time set by a node that hardly moves
+---------------------------------------------------
+
+The first wake-up model used the slowest bias node's time constant after
+FAST falls. That was the common-mode loop's control node (54 ns), which moves
+by under 1 mV at that moment, and the model gave 207 ns against 125 ns from
+the wakeup bench at tt. The model now weights each node's time constant by
+its step when FAST falls (7.0 ns at tt) and gives 128.0 ns.
+
+Model: IIP3 below the stretch target
+------------------------------------
+
+The model's IIP3 is -0.48 dBm at tt, -1.44 dBm at ss_cold and +0.71 dBm at
+ff_hot, against the stretch target of 0 dBm. A two-tone run of the whole
+chain at tt (extracted core, -25 dBm per tone) gave -0.33 dBm, so the
+polynomial holds. The IF pair sets it. Its cubic term puts IIP3 about 9.6 dB
+above P1dB, and P1dB is -10.1 dBm at tt and -11.1 dBm at ss_cold, so the
+target needs about 1.5 dB more linear range at the pair at ss_cold. More
+tail current or source degeneration would give it at the cost of power or
+gain. The binding P1dB row has 2.4 dB of margin at worst, so the stretch row
+stays printed and unmet.
+
+Model bench: IF amplifier deck without its input vectors
+--------------------------------------------------------
+
+The first IF amplifier deck saved only the outputs before the AC analysis,
+so the gain and admittance expressions had no input vectors and ngspice
+failed them. The run was voided by the bench as it should be, and the deck
+now saves the input nodes too.

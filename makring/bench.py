@@ -246,6 +246,26 @@ def startup(folder, vdd, band=0.02, cm_band=0.01):
     return figures
 
 
+def two_tone(folder, vdd, tone_dbm=-25.0, spacing=1e6):
+    """Input third-order intercept from the IF tones at 30 and 31 MHz and their products at 29 and
+    32 MHz, over the last microsecond."""
+    data = load(folder, "two_tone.raw")
+    time = vector(data, "time")
+    output = vector(data, "if_diff")
+    window = 1 / spacing
+    start = time[-1] - window
+
+    def level(frequency):
+        return 20 * math.log10(abs(tone(time, output, frequency, start, window)))
+
+    tones = [level(F_IF), level(F_IF + spacing)]
+    products = [level(F_IF - spacing), level(F_IF + 2 * spacing)]
+    figures = {"tone_gain_db": conversion_gain_db(10 ** (tones[0] / 20), tone_dbm)}
+    figures["im3_dbc"] = max(products) - min(tones)
+    figures["iip3_dbm"] = tone_dbm - figures["im3_dbc"] / 2
+    return figures
+
+
 def worst_case(values):
     """Largest of several figures; a missing one makes the worst unknown."""
     if any(value is None for value in values):
@@ -254,7 +274,7 @@ def worst_case(values):
 
 
 BENCHES = {"chain": chain, "compress": compress, "leakage": leakage, "core": core, "wakeup": wakeup,
-           "startup": startup}
+           "startup": startup, "two_tone": two_tone}
 
 
 def main(argv=None):

@@ -35,7 +35,8 @@ BLOCK_BENCHES = [
     ("if_block", "benches/blocks/if_amp.sp"),
 ]
 
-CORE_GROUPS = ["quad", "lo_final", "lo_coupling", "gate_bias"]
+# the model's polynomial against the transistors, once at typical
+TWO_TONE = ("two_tone", "benches/two_tone.sp", "python3 -m makring.bench two_tone")
 
 # run folder, benches, corners; ss_cold of sign-off is the slow, cold, low-supply crossing
 RUNS = [
@@ -59,11 +60,10 @@ def write_config():
         lines += ["", "[[corner]]", f'name = "{name}"', f'process = "{process}"', f"vdd = {vdd}", f"temp = {temp}"]
         if passives:
             lines += [f'{kind} = "{passives}"' for kind in ("res", "cap", "hbt")]
-    # The block benches instantiate the core's groups, which sign-off knows only inside mixer_core.
-    for cell in CORE_GROUPS:
-        lines += ["", "[[cell]]", f'name = "{cell}"', f'schematic = "ip/{cell}.spice"']
     for name, deck in BLOCK_BENCHES:
         lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"']
+    name, deck, post = TWO_TONE
+    lines += ["", "[[bench]]", f'name = "{name}"', f'deck = "{deck}"', f'post = "{post}"']
     FOLDER.mkdir(parents=True, exist_ok=True)
     (FOLDER / "crossings.toml").write_text("\n".join(lines) + "\n")
 

@@ -1,4 +1,5 @@
-"""Datasheet plots from the raw files of a sign-off run (build/signoff/makring/spec)."""
+"""Datasheet plots from the run folders of a sign-off run (build/signoff/makring/spec) and of the
+crossing runs (build/crossings/blocks/spec)."""
 
 import sys
 from pathlib import Path
@@ -7,13 +8,27 @@ import matplotlib
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from makring import bench, rawfile  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from makring import bench, model, rawfile  # noqa: E402
+from results_table import figures  # noqa: E402
 
 RUNS = Path("build/signoff/makring/spec")
+CROSSING_RUNS = Path("build/crossings/blocks/spec")
+CROSSINGS = ("ff_hot_1v08_wcs", "ss_cold_1v32_bcs", "ff_hot_1v32_wcs", "sf_27", "fs_27")
 OUT = Path("doc")
 CORNERS = ("tt", "ss_cold", "ff_hot")
+COLOURS = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")))
+
+
+def printed(folder):
+    """Figures of one run folder; a missing one stops the plot rather than drawing a gap."""
+    values = figures(folder)
+    if not values:
+        raise SystemExit(f"{folder} holds no figures: run the sign-off first")
+    return values
 
 
 def finish(figure, axis, limit, xlabel, title, name):
@@ -30,8 +45,10 @@ def finish(figure, axis, limit, xlabel, title, name):
 
 def wakeup_plot():
     figure, axis = plt.subplots(figsize=(6, 3.6))
-    colours = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")))
+    colours = COLOURS
     for corner in CORNERS:
+        predicted = printed(RUNS / "model" / corner)["wakeup_ns"]
+        axis.axvline(predicted, color=colours[corner], linestyle=":", linewidth=1)
         data = rawfile.read(RUNS / "wakeup" / corner / "wakeup.raw")
         time = data["time"]
         for copy, style in (("after_edge", "-"), ("before_edge", "--")):
@@ -41,20 +58,59 @@ def wakeup_plot():
                       label=f"{corner}, {copy.replace('_', ' ')}")
     axis.set_ylim(-10, 16)
     finish(figure, axis, 200, "time after PD release (ns)",
-           "Wake-up: released after a CLK edge (IBIAS on), before one (IBIAS on at release)", "wakeup.png")
+           "Wake-up: released after a CLK edge (IBIAS on), before one (IBIAS on at release);\n"
+           "dotted: the model's wake-up for a release after an edge", "wakeup.png")
 
 
 def compression_plot():
+    """Transistor points of the compress bench, and the model's polynomial through the front end."""
     figure, axis = plt.subplots(figsize=(6, 3.6))
+    power = np.linspace(-40, -6, 69)
     for corner in CORNERS:
         data = rawfile.read(RUNS / "compress" / corner / "compress.raw")
         sweep = bench.gain_steps(data["time"], bench.vector(data, "if_diff"), bench.vector(data, "rf_amplitude"))
-        powers = [power for power, _, _ in sweep]
-        gains = [gain for _, gain, _ in sweep]
-        axis.plot(powers, gains, marker="o", markersize=3, label=corner)
-    finish(figure, axis, -14, "available RF power (dBm)", "Gain compression", "compression.png")
+        axis.plot([step[0] for step in sweep], [step[1] for step in sweep], "o", markersize=4,
+                  color=COLOURS[corner], label=f"{corner}, transistors")
+        values = printed(RUNS / "model" / corner)
+        fit = model.Polynomial(values["a1"], values["a2"], values["a3"])
+        swing = 10 ** (values["front_db"] / 20) * np.array([model.dbm_to_available_peak(p) for p in power])
+        compression = 20 * np.log10(fit.fundamental(swing) / (fit.a1 * swing))
+        axis.plot(power, values["gain_db"] + compression, "-", color=COLOURS[corner], label=f"{corner}, model")
+    axis.set_ylim(4, 15)
+    finish(figure, axis, -14, "available RF power (dBm)",
+           "Gain compression: compress bench (extracted core) and the model's third-order polynomial",
+           "compression.png")
+
+
+def corners_plot():
+    """Conversion gain and P1dB over the sign-off corners (extracted core) and the crossings
+    (schematic), from the compress bench."""
+    figure, (gain_axis, p1db_axis) = plt.subplots(1, 2, figsize=(7.5, 3.4))
+    names, gains, points, colours = [], [], [], []
+    for runs, corners, colour in ((RUNS, CORNERS, "tab:blue"), (CROSSING_RUNS, CROSSINGS, "tab:grey")):
+        for corner in corners:
+            values = printed(runs / "compress" / corner)
+            names.append(corner)
+            gains.append(values["small_signal_gain_db"])
+            points.append(values["ip1db_dbm"])
+            colours.append(colour)
+    positions = np.arange(len(names))
+    gain_axis.bar(positions, gains, color=colours)
+    gain_axis.axhline(6, color="grey", linestyle=":")
+    gain_axis.set_ylabel("conversion gain at -40 dBm (dB)")
+    p1db_axis.bar(positions, points, color=colours)
+    p1db_axis.axhline(-14, color="grey", linestyle=":")
+    p1db_axis.set_ylabel("input P1dB (dBm)")
+    for axis in (gain_axis, p1db_axis):
+        axis.set_xticks(positions, names, rotation=60, ha="right", fontsize=7)
+        axis.grid(alpha=0.3, axis="y")
+    figure.suptitle("Compress bench: sign-off corners, extracted core (blue); crossings, schematic (grey)",
+                    fontsize=9)
+    figure.tight_layout()
+    figure.savefig(OUT / "corners.png", dpi=90)
 
 
 if __name__ == "__main__":
     wakeup_plot()
     compression_plot()
+    corners_plot()

@@ -1,7 +1,8 @@
 """Results tables of the README, from the run folders of a whole sign-off run.
 
-Reads every "name = value" line that the decks (run.log) and their measurement
-scripts (post.log) printed in build/signoff/makring/spec, and prints a Markdown
+Reads every "name = value" line that the decks (run.log), their measurement
+scripts (post.log) and the command benches (command.log) printed in
+build/signoff/makring/spec, and prints a Markdown
 table with one line a row of the specification and the project's own rows.
 A bench whose deck instantiates the core (makring, makring_analog or
 mixer_core) simulates the extracted core there. With the schematic run of
@@ -24,7 +25,7 @@ LINE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\b")
 
 def figures(folder):
     values = {}
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = folder / log
         if path.exists():
             for line in path.read_text(errors="replace").splitlines():
@@ -54,6 +55,14 @@ def corner_value(bench, name, corner, row, runs=RUNS):
 def decks():
     config = tomllib.loads(Path("signoff/makring.toml").read_text())
     return {bench["name"]: Path(bench["deck"]) for bench in config.get("bench", []) if "deck" in bench}
+
+
+# what the command benches simulate
+COMMAND_NETLISTS = {
+    "model": "model (block runs, extracted core in ring and chain)",
+    "logic": "RTL and synthesised gates, Icarus",
+    "flow": "routed sequencer, OpenROAD",
+}
 
 
 def uses_core(deck):
@@ -101,6 +110,8 @@ def main():
         extracted = bench in bench_decks and uses_core(bench_decks[bench])
         if not measured:
             netlist = "not built"
+        elif bench in COMMAND_NETLISTS:
+            netlist = COMMAND_NETLISTS[bench]
         elif extracted:
             netlist = "extracted core"
             side_by_side.append((row, bench, name, cells))

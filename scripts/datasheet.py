@@ -1,0 +1,334 @@
+"""Writes doc/datasheet.rst from the run folders of a whole sign-off run (build/signoff/makring/spec),
+the two-tone run (build/two_tone/spec) and the crossing runs (build/crossings)."""
+
+import statistics
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from results_table import figures  # noqa: E402
+
+RUNS = Path("build/signoff/makring/spec")
+TWO_TONE = Path("build/two_tone/spec/two_tone/tt")
+CORE_RUNS = Path("build/signoff/mixer_core/spec")
+OUT = Path("doc/datasheet.rst")
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+def values(bench, corner):
+    found = figures(RUNS / bench / corner)
+    if not found:
+        raise SystemExit(f"{RUNS / bench / corner} holds no figures: run the whole sign-off first")
+    return found
+
+
+def seeds(bench, corner, name, runs=RUNS):
+    found = [figures(folder).get(name) for folder in sorted((runs / bench).glob(f"{corner}_sample_*"))]
+    if not found or None in found:
+        raise SystemExit(f"{runs / bench} lacks {name} for a seed at {corner}")
+    return found
+
+
+def number(value, digits=3):
+    if value is None:
+        return ""
+    return f"{value:.{digits}g}"
+
+
+def over_corners(bench, name, corners=CORNERS):
+    found = {corner: values(bench, corner)[name] for corner in corners}
+    return min(found.values()), found.get("tt"), max(found.values())
+
+
+# ELECTRICAL TABLE
+# parameter, unit, (min, typ, max), limit, source, footnote
+def electrical():
+    rows = []
+    note = []
+
+    def add(parameter, unit, spread, limit, source, footnote, digits=3):
+        note.append(footnote)
+        low, typical, high = spread
+        rows.append([parameter, number(low, digits), number(typical, digits), number(high, digits),
+                     limit, unit, source, f"[{len(note)}]_"])
+
+    add("Conversion gain", "dB", over_corners("chain", "gain_db"), ">= 6", "extracted core",
+        "RF -40 dBm available, LO 0 dBm available, IF load 5 kohm differential and 0.5 pF per side, "
+        "sequencer as the kit's cells. Chain bench, corners tt (typ), ss_cold and ff_hot.")
+    points = seeds("compress", "ss_cold", "ip1db_dbm")
+    low, typical, high = over_corners("compress", "ip1db_dbm")
+    add("Input 1 dB compression", "dBm", (min(low, min(points)), typical, high), ">= -14", "extracted core",
+        "Available RF power at 1 dB gain drop, RF stepped from -40 to -6 dBm. Compress bench, the three "
+        f"corners and ten fixed mismatch seeds at ss_cold ({min(points):.2f} to {max(points):.2f} dBm).")
+    tone = figures(TWO_TONE)
+    add("Input IP3, model (stretch)", "dBm", over_corners("model", "iip3_dbm"), ">= 0", "model",
+        "Two tones 1 MHz apart, from the third-order polynomial fitted to the IF amplifier's block run, "
+        "the ring taken as linear. Model bench. A two-tone transistor run of the chain at tt (-25 dBm per "
+        f"tone, extracted core, two_tone bench) gave {tone.get('iip3_dbm', float('nan')):.2f} dBm "
+        f"against the model's {values('model', 'tt')['iip3_dbm']:.2f} dBm.")
+    leakage = seeds("leakage", "tt", "lo_rf_db")
+    add("LO leakage at RF, below LO", "dB", (min(leakage), statistics.median(leakage), max(leakage)),
+        ">= 35", "extracted core",
+        "LO power into both 50 ohm RF terminations, RF source at zero, tt, ten fixed mismatch seeds: "
+        "min is the worst seed, typ the median. Leakage bench.")
+    model_tt = values("model", "tt")
+    add("LO leakage at RF, model", "dB", (model_tt["lo_ft_worst_of_10_db"], model_tt["lo_ft_median_db"], None),
+        "", "model",
+        "The drawn core's own imbalance (ring run) plus the kit's mismatch of the switches' threshold and "
+        "length, the final and first taper inverters' trip points and C_c, through sensitivities from the "
+        "feedthrough run, tt. min is the expected worst of ten seeds, typ the median. Model bench.")
+    add("Wake-up time", "ns", over_corners("wakeup", "wakeup_ns"), "<= 200", "extracted core",
+        "PD release to gain within 1 dB of final, read at the end of a one-IF-period sliding window, "
+        "release just after a CLK edge, IBIAS on throughout. Wakeup bench.")
+    add("Wake-up time, model", "ns", over_corners("model", "wakeup_ns"), "", "model",
+        "FAST's fall at the third CLK edge, then the IF amplitude recovering with the bias nodes' "
+        "step-weighted time constant, read as the wakeup bench reads it. Model bench.")
+    chain = {corner: values("chain", corner)["power_mw"] for corner in CORNERS}
+    add("Active power", "mW", (chain["ss_cold"], chain["tt"], chain["ff_hot"]), "<= 4.8 at tt", "extracted core",
+        "Supply power while converting, the 10 uA bias current counted at VDD. Chain bench.")
+    add("Power-down current", "uA", (None, values("powerdown", "tt")["idd_ua"], values("powerdown", "ff_hot")["idd_ua"]),
+        "<= 2 at ff_hot", "extracted core",
+        "PD high, IBIAS off, LO and CLK running, read from a transient. Powerdown bench at tt (typ) "
+        "and ff_hot (max).")
+    add("DSB noise figure at the IF, estimate", "dB", over_corners("model", "nf_dsb_db"), "", "model",
+        "Estimate from .noise with the switches held in one state: total output noise over the part from "
+        "the two 50 ohm sources at 30 MHz. It leaves out the noise folded from the LO's harmonics and the "
+        "switches' time-varying noise. Model bench.")
+    add("Model gain less transistor gain", "dB", over_corners("model", "gain_error_db"), "<= 0.5", "model",
+        "Magnitude of the model's conversion gain less that of the model bench's own chain run at the same "
+        "corner (extracted core, enables held by tie cells). Model bench.", digits=2)
+    add("LO first stage phase margin", "deg", over_corners("stability", "phase_margin_deg"), ">= 60",
+        "schematic", "Loop broken at the self-biased stage's input. Stability bench.")
+    add("IF common-mode loop phase margin", "deg", over_corners("stability", "cmfb_phase_margin_deg"), ">= 60",
+        "schematic", "Loop broken at the trimmed bleeds' gates. Stability bench.")
+    add("IF output common mode", "V", over_corners("startup", "output_cm_final_v"), "", "extracted core",
+        "After start-up, no RF. Startup bench.")
+    add("Hold capacitor products at the IF pair", "dBc", over_corners("compress", "hf_product_dbc"), "<= -20",
+        "extracted core", "Larger of the 4.77 GHz and 4.71 GHz products at the pair's gates against the IF "
+        "tone, -14 dBm RF. Compress bench.")
+    return rows, note
+
+
+def list_table(header, rows, widths=None):
+    lines = [".. list-table::", "   :header-rows: 1"]
+    if widths:
+        lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
+    lines.append("")
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {item}" for item in row[1:]]
+    return lines + [""]
+
+
+def model_table():
+    names = [("Ring conversion factor into C_h (dB)", "ring_factor_db"),
+             ("Ring source resistance (ohm)", "ring_resistance_ohm"),
+             ("Hold pole (MHz)", "hold_pole_mhz"),
+             ("Coupling into the IF amplifier (dB)", "coupling_db"),
+             ("IF amplifier gain into its load (dB)", "if_gain_db"),
+             ("Model conversion gain (dB)", "gain_db"),
+             ("Chain conversion gain, own run (dB)", "chain_gain_db"),
+             ("a1, XP-XN to IF", "a1"),
+             ("a3 (1/V^2)", "a3"),
+             ("Input P1dB, model (dBm)", "ip1db_dbm"),
+             ("Bias time constant after FAST (ns)", "wakeup_tau_ns"),
+             ("IF amplitude with FAST high, share of final", "fast_ratio"),
+             ("LO leakage, drawn core alone, no mismatch (dB)", "lo_ft_layout_db"),
+             ("Output noise at 30 MHz (nV/sqrt(Hz))", "output_noise_nv"),
+             ("Noise share of the IF pair (%)", "pair_noise_share_pct"),
+             ("Noise share of the PMOS bleeds (%)", "bleed_noise_share_pct"),
+             ("Noise share of the rppd resistors (%)", "rppd_noise_share_pct"),
+             ("Noise share of the rhigh sense resistors (%)", "rhigh_noise_share_pct")]
+    rows = []
+    for label, name in names:
+        rows.append([label] + [number(values("model", corner)[name], 4) for corner in CORNERS])
+    return list_table(["Model parameter or figure", "tt", "ss_cold", "ff_hot"], rows, [46, 18, 18, 18])
+
+
+def sequencer_table():
+    logic = values("logic", "tt")
+    flow = values("flow", "tt")
+    rows = [["Failures of the self-checking testbench, RTL and gates", number(logic["failures"]), "0"],
+            ["Outputs unknown after reset, RTL and gates", number(logic["unknown_outputs"]), "0"],
+            ["Worst setup slack, slow and fast corners, 5 % derate (ns)", number(flow["setup_slack_ns"], 4), ">= 0"],
+            ["Worst hold slack, slow and fast corners, 5 % derate (ns)", number(flow["hold_slack_ns"], 3), ">= 0"],
+            ["Detailed-routing violations", number(flow["route_violations"]), "0"]]
+    return list_table(["Sequencer check", "Figure", "Limit"], rows, [60, 20, 20])
+
+
+TEXT_HEAD = """\
+Makring receive mixer
+=====================
+
+Makring converts a 2.4 GHz RF input to a 30 MHz IF with a 2.37 GHz LO, on IHP SG13G2 at 1.2 V. A
+passive double-balanced ring of four NMOS switches, biased near threshold by a replica, does the
+conversion in voltage mode into a hold capacitor, and a resistively loaded differential pair with
+common-mode feedback lifts the IF into a 5 kohm load. A power-down pin and a clocked sequencer give a
+wake-up within 200 ns at every corner. Nothing is trimmed.
+
+Every figure below names its source: the extracted core (mixer_core drawn and extracted, the other
+blocks as schematics), the schematic, or the model built from block runs at the same corner. Typical
+figures are at tt (27 C, 1.2 V). Min and max are over the corners tt, ss_cold (-40 C, 1.08 V, wcs
+passives) and ff_hot (85 C, 1.32 V, bcs passives), and over mismatch seeds where a footnote says so.
+
+Block diagram
+-------------
+
+::
+
+   LOP/LON --> lo_buffer --> lo_final --> lo_coupling --> GP/GN
+               self-biased   final        C_c, R_b to VB    |
+               first stage                    ^          +------+
+                                              |          | quad | <-- RFP/RFN
+   IBIAS ----> gate_bias ----- VB ------------+          +------+
+                    |                                      XP/XN
+                    +---- tail mirror ---------------->  if_amp --> IFP/IFN
+   CLK, PD --> makring_seq --> EN, FAST, BOOST, READY
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 72
+
+   * - Port
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.2 V nominal
+   * - RFP, RFN
+     - input
+     - 2.4 GHz RF from 50 ohm per side, held at VSS by about 5 kohm on chip
+   * - LOP, LON
+     - input
+     - 2.37 GHz LO, 0 dBm available in total, AC-coupled on chip
+   * - IFP, IFN
+     - output
+     - 30 MHz IF into 5 kohm differential and 0.5 pF per side
+   * - IBIAS
+     - input
+     - 10 uA sunk into the chip, may stay on in power-down
+   * - PD
+     - input
+     - power-down, active high, asynchronous, a pulse of any width restarts the wake-up
+   * - CLK
+     - input
+     - 32 MHz, must run from PD release until READY
+   * - READY
+     - output
+     - high from the sixth CLK edge after release, status only
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply VDD
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Junction temperature
+     - -40
+     - 27
+     - 85
+     - C
+   * - LO available power, both sides
+     -
+     - 0
+     -
+     - dBm
+   * - Bias current IBIAS
+     -
+     - 10
+     -
+     - uA
+   * - CLK frequency
+     -
+     - 32
+     -
+     - MHz
+
+Electrical characteristics
+--------------------------
+
+"""
+
+TEXT_MODEL = """
+The model
+---------
+
+The model (``makring/model.py``) builds the conversion gain from the ring's conversion factor into the
+hold capacitor C_h, the ring's source impedance, the admittance that the IF amplifier adds beside C_h,
+and the amplifier's gain into its load. Each comes from a block run made by the model bench at the
+corner that sign-off gives it. Compression and intermodulation come from a third-order polynomial
+fitted to the IF amplifier's fundamental and second harmonic over stepped input amplitudes, with the
+ring taken as linear. The LO feedthrough adds the drawn core's own imbalance to the kit's mismatch
+through measured sensitivities. The wake-up uses the bias nodes' time constants after FAST falls. The
+noise figure is an estimate from .noise with the switches held in one state.
+
+"""
+
+TEXT_CURVES = """
+Curves
+------
+
+.. figure:: compression.png
+
+   Conversion gain against available RF power. Points from the compress bench (extracted core), lines
+   from the model's polynomial through the front end, at each corner.
+
+.. figure:: wakeup.png
+
+   Conversion gain against time after PD release, wakeup bench (extracted core). Dotted lines are the
+   model's wake-up time for a release just after a CLK edge.
+
+.. figure:: corners.png
+
+   Conversion gain and P1dB from the compress bench at the sign-off corners (extracted core) and at the
+   crossings of the supply, temperature and process ranges (schematic).
+
+.. figure:: layout.png
+
+   mixer_core as drawn (82.4 x 48.6 um): the quad in common centroid, lo_final and lo_coupling on the
+   quad's axis, and the gate-bias replica with its decoupling capacitor beside the quad.
+
+Sequencer
+---------
+
+FAST falls on the third CLK edge after PD release, 62.5 ns to 94 ns after it, and READY rises on the
+sixth. PD resets every flop asynchronously, and the sequencer's clock is gated off in power-down and
+once READY is high.
+
+"""
+
+
+def main():
+    rows, notes = electrical()
+    lines = TEXT_HEAD.splitlines()
+    lines += list_table(["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Source", "Note"], rows,
+                        [26, 8, 8, 8, 12, 7, 14, 6])
+    for index, note in enumerate(notes, 1):
+        lines.append(f".. [{index}] {note}")
+    lines += TEXT_MODEL.splitlines()
+    lines += model_table()
+    lines += TEXT_CURVES.splitlines()
+    lines += sequencer_table()
+    lines += ["", "This datasheet is generated by ``scripts/datasheet.py`` (``make datasheet``) from the run",
+              "folders of one whole ``signoff run`` of ``signoff/makring.toml``, the ``make two-tone`` run and",
+              "the plots of ``make plots``."]
+    OUT.write_text("\n".join(lines) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
