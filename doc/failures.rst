@@ -198,9 +198,9 @@ Block testbenches: ring bench stalled at a crossing
 ---------------------------------------------------
 
 The ring block bench stopped at ss, -40 C, 1.32 V, bcs with "timestep too
-small" 120 ns into the run, on a node named pa_00. A 2 ps largest step let
+small" 120 ns into the run, on a node named ``pa_00``. A 2 ps largest step let
 that corner finish, and the next crossing run then stopped the same way at
-ss_cold. The pa_ nodes are the B-sources that ngspice builds for par()
+ss_cold. The ``pa_`` nodes are the B-sources that ngspice builds for par()
 expressions in measures, which here scaled supply currents by up to 1e9 and
 so took part in the time-step control. The bench now measures the plain
 currents and voltages and scales them as params. With its original 4 ps step

@@ -78,7 +78,7 @@ def compression_plot():
         axis.plot(power, values["gain_db"] + compression, "-", color=COLOURS[corner], label=f"{corner}, model")
     axis.set_ylim(4, 15)
     finish(figure, axis, -14, "available RF power (dBm)",
-           "Gain compression: compress bench (extracted core) and the model's third-order polynomial",
+           "Compress bench, extracted core (points); model polynomial (lines)",
            "compression.png")
 
 
@@ -95,12 +95,14 @@ def corners_plot():
             points.append(values["ip1db_dbm"])
             colours.append(colour)
     positions = np.arange(len(names))
-    gain_axis.bar(positions, gains, color=colours)
+    gain_axis.scatter(positions, gains, color=colours, zorder=3)
     gain_axis.axhline(6, color="grey", linestyle=":")
     gain_axis.set_ylabel("conversion gain at -40 dBm (dB)")
-    p1db_axis.bar(positions, points, color=colours)
+    gain_axis.set_ylim(4, 15)
+    p1db_axis.scatter(positions, points, color=colours, zorder=3)
     p1db_axis.axhline(-14, color="grey", linestyle=":")
     p1db_axis.set_ylabel("input P1dB (dBm)")
+    p1db_axis.set_ylim(-15, -8)
     for axis in (gain_axis, p1db_axis):
         axis.set_xticks(positions, names, rotation=60, ha="right", fontsize=7)
         axis.grid(alpha=0.3, axis="y")

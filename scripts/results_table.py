@@ -98,6 +98,62 @@ def cell(value):
     return f"{value:.4g}"
 
 
+def median(values):
+    ordered = sorted(values)
+    middle = len(ordered) // 2
+    return ordered[middle] if len(ordered) % 2 else (ordered[middle - 1] + ordered[middle]) / 2
+
+
+def model_table():
+    """The model's figures beside the transistor figures they stand for, per corner."""
+    model = {corner: figures(RUNS / "model" / corner) for corner in CORNERS}
+    if not all(model.values()):
+        return ["The model bench's run folders are missing."]
+    bench = {name: {corner: figures(RUNS / name / corner) for corner in CORNERS}
+             for name in ("compress", "wakeup")}
+    leakage = [figures(folder).get("lo_rf_db") for folder in sorted((RUNS / "leakage").glob("tt_sample_*"))]
+    lines = ["| Figure | Source | tt | ss_cold | ff_hot |", "|---|---|---|---|---|"]
+
+    def row(label, source, cells):
+        lines.append(f"| {label} | {source} | {' | '.join(cell(value) for value in cells)} |")
+
+    row("Conversion gain (dB)", "model", [model[c]["gain_db"] for c in CORNERS])
+    row("Conversion gain (dB)", "model bench's chain run, extracted core", [model[c]["chain_gain_db"] for c in CORNERS])
+    row("Model less transistors, magnitude (dB)", "model", [model[c]["gain_error_db"] for c in CORNERS])
+    row("Input P1dB (dBm)", "model", [model[c]["ip1db_dbm"] for c in CORNERS])
+    row("Input P1dB (dBm)", "compress bench, extracted core", [bench["compress"][c].get("ip1db_dbm") for c in CORNERS])
+    row("IIP3, two tones 1 MHz apart (dBm)", "model", [model[c]["iip3_dbm"] for c in CORNERS])
+    row("LO leakage below LO, median (dB)", "model", [model["tt"]["lo_ft_median_db"], None, None])
+    row("LO leakage below LO, worst of ten (dB)", "model (expected)", [model["tt"]["lo_ft_worst_of_10_db"], None, None])
+    if leakage and None not in leakage:
+        row("LO leakage below LO, median (dB)", "leakage bench, 10 seeds, extracted core", [median(leakage), None, None])
+        row("LO leakage below LO, worst of ten (dB)", "leakage bench, 10 seeds, extracted core", [min(leakage), None, None])
+    row("LO leakage of the drawn core, no mismatch (dB)", "model (ring run)", [model[c]["lo_ft_layout_db"] for c in CORNERS])
+    row("Bias time constant after FAST (ns)", "model", [model[c]["wakeup_tau_ns"] for c in CORNERS])
+    row("Wake-up, release after a CLK edge (ns)", "model", [model[c]["wakeup_ns"] for c in CORNERS])
+    row("Wake-up, release after a CLK edge (ns)", "wakeup bench, extracted core", [bench["wakeup"][c].get("wakeup_after_edge_ns") for c in CORNERS])
+    row("DSB noise figure at the IF (dB), estimate", "model", [model[c]["nf_dsb_db"] for c in CORNERS])
+    return lines
+
+
+def sequencer_table():
+    logic = figures(RUNS / "logic" / "tt")
+    flow = figures(RUNS / "flow" / "tt")
+    if not logic or not flow:
+        return ["The logic or flow bench's run folder is missing."]
+    lines = ["| Figure | Value |", "|---|---|"]
+    for label, value in (
+            ("Testbench checks on RTL / gates", f"{logic['checks_rtl']:.0f} / {logic['checks_gates']:.0f}"),
+            ("Failures on RTL / gates", f"{logic['failures_rtl']:.0f} / {logic['failures_gates']:.0f}"),
+            ("Reset-test checks on RTL / gates", f"{logic['reset_checks_rtl']:.0f} / {logic['reset_checks_gates']:.0f}"),
+            ("Unknown outputs after reset, RTL / gates", f"{logic['unknown_outputs_rtl']:.0f} / {logic['unknown_outputs_gates']:.0f}"),
+            ("Setup slack, slow / fast corner (ns)", f"{flow['setup_slack_slow_ns']:.3f} / {flow['setup_slack_fast_ns']:.3f}"),
+            ("Hold slack, slow / fast corner (ns)", f"{flow['hold_slack_slow_ns']:.3f} / {flow['hold_slack_fast_ns']:.3f}"),
+            ("Detailed-routing violations", f"{flow['route_violations']:.0f}")):
+        lines.append(f"| {label} | {value} |")
+    return lines
+
+
 def main():
     bench_decks = decks()
     print("| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Run |")
@@ -121,6 +177,10 @@ def main():
         stretch = " (stretch)" if row.get("stretch") else ""
         print(f"| {row['name']}{stretch} | {row['figure']} | {limit_text(row)} | "
               f"{' | '.join(cells)} | {netlist} | {run} |")
+    print()
+    print("\n".join(model_table()))
+    print()
+    print("\n".join(sequencer_table()))
     if not SCHEMATIC_RUNS.is_dir():
         print(f"\n{SCHEMATIC_RUNS} is missing: run make schematic-figures for the side-by-side table",
               file=sys.stderr)
