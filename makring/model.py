@@ -5,13 +5,10 @@ from dataclasses import dataclass
 
 import numpy as np
 
+from .bench import F_IF, F_LO, IF_PERIOD, TERMINATION, available_rms
 from .signals import MeasurementError
 
-F_IF = 30e6
-F_LO = 2.37e9
-IF_PERIOD = 1 / F_IF
-SOURCE = 100.0                    # differential RF source resistance
-TERMINATION = 50.0                # per RF side
+SOURCE = 2 * TERMINATION          # differential RF source resistance
 ONE_DB = 10 ** (-1 / 20)
 
 
@@ -24,7 +21,7 @@ def finite(name, value):
 
 def dbm_to_available_peak(power_dbm):
     """Peak differential available source voltage for an available RF power."""
-    return math.sqrt(10 ** (power_dbm / 10) * 1e-3 * SOURCE) * math.sqrt(2)
+    return available_rms(power_dbm) * math.sqrt(2)
 
 
 def available_peak_to_dbm(peak):

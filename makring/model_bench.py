@@ -11,11 +11,10 @@ from pathlib import Path
 import numpy as np
 
 from . import model, noise, rawfile, spice
-from .bench import conversion_gain_db, steps, vector
-from .model import F_IF, F_LO, IF_PERIOD
+from .bench import F_IF, F_LO, IF_PERIOD, conversion_gain_db, steps, vector
 from .signals import MeasurementError, tone
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = spice.ROOT
 DECKS = ROOT / "benches" / "model"
 RF_DBM = -40.0
 TEST_RESISTANCE = 1e3             # across the IF side of the loaded ring copy
@@ -66,22 +65,24 @@ def kit_mismatch():
             "cap": float(area.group(1))}
 
 
-def device_fingers(circuit, instance):
+def instance_line(circuit, instance):
     for line in (ROOT / "ip" / circuit).read_text().splitlines():
         if line.split() and line.split()[0] == instance:
-            match = re.search(r"\bng=([0-9]+)", line)
-            return int(match.group(1)) if match else 1
+            return line
     raise MeasurementError(f"ip/{circuit} has no instance {instance}")
+
+
+def device_fingers(circuit, instance):
+    match = re.search(r"\bng=([0-9]+)", instance_line(circuit, instance))
+    return int(match.group(1)) if match else 1
 
 
 def device_size(circuit, instance):
     """Width and length in metres of one instance line of a circuit file."""
-    for line in (ROOT / "ip" / circuit).read_text().splitlines():
-        if line.split() and line.split()[0] == instance:
-            sizes = dict(re.findall(r"\b([wl])=([0-9.]+)u", line))
-            if set(sizes) == {"w", "l"}:
-                return float(sizes["w"]) * 1e-6, float(sizes["l"]) * 1e-6
-    raise MeasurementError(f"ip/{circuit} has no instance {instance} with w and l")
+    sizes = dict(re.findall(r"\b([wl])=([0-9.]+)u", instance_line(circuit, instance)))
+    if set(sizes) != {"w", "l"}:
+        raise MeasurementError(f"ip/{circuit} has no instance {instance} with w and l")
+    return float(sizes["w"]) * 1e-6, float(sizes["l"]) * 1e-6
 
 
 # BLOCK RUNS
@@ -261,9 +262,10 @@ def figures(folder, with_noise=True):
     result["lo_ft_rms_db"] = model.below_lo_db(expected)
     result["lo_ft_median_db"] = model.below_lo_db(float(np.median(samples)))
     result["lo_ft_worst_of_10_db"] = model.below_lo_db(model.expected_worst_of(samples, 10))
-    result["lo_ft_layout_db"] = model.below_lo_db(model.feedthrough_power([], systematic))
+    layout = model.feedthrough_power([], systematic)
+    result["lo_ft_layout_db"] = model.below_lo_db(layout)
     result["lo_ft_schematic_floor_db"] = model.below_lo_db(nominal_power)
-    result["lo_ft_share_layout_pct"] = 100 * model.feedthrough_power([], systematic) / expected
+    result["lo_ft_share_layout_pct"] = 100 * layout / expected
     for item in sources:
         result[f"lo_ft_share_{item.name}_pct"] = 100 * model.feedthrough_power([item]) / expected
 

@@ -59,15 +59,3 @@ def run(deck):
         raise MeasurementError(f"{deck.name}: ngspice run failed ({detail}); see {log}")
     return text
 
-
-def measures(log_text):
-    """Values printed as 'name = number' by .meas or echo lines of a log."""
-    values = {}
-    for line in log_text.splitlines():
-        match = re.match(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)", line, re.IGNORECASE)
-        if match:
-            try:
-                values[match.group(1).lower()] = float(match.group(2))
-            except ValueError:
-                continue
-    return values

@@ -8,7 +8,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import figures  # noqa: E402
+from results_table import figures, required_figures  # noqa: E402
 
 RUNS = Path("build/signoff/makring/spec")
 TWO_TONE = Path("build/two_tone/spec/two_tone/tt")
@@ -18,10 +18,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def values(bench, corner):
-    found = figures(RUNS / bench / corner)
-    if not found:
-        raise SystemExit(f"{RUNS / bench / corner} holds no figures: run the whole sign-off first")
-    return found
+    return required_figures(RUNS / bench / corner)
 
 
 def seeds(bench, corner, name, runs=RUNS):

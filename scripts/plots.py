@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from makring import bench, model, rawfile  # noqa: E402
-from results_table import figures  # noqa: E402
+from results_table import required_figures  # noqa: E402
 
 RUNS = Path("build/signoff/makring/spec")
 CROSSING_RUNS = Path("build/crossings/blocks/spec")
@@ -21,14 +21,6 @@ CROSSINGS = ("ff_hot_1v08_wcs", "ss_cold_1v32_bcs", "ff_hot_1v32_wcs", "sf_27", 
 OUT = Path("doc")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")))
-
-
-def printed(folder):
-    """Figures of one run folder; a missing one stops the plot rather than drawing a gap."""
-    values = figures(folder)
-    if not values:
-        raise SystemExit(f"{folder} holds no figures: run the sign-off first")
-    return values
 
 
 def finish(figure, axis, limit, xlabel, title, name):
@@ -47,7 +39,7 @@ def wakeup_plot():
     figure, axis = plt.subplots(figsize=(6, 3.6))
     colours = COLOURS
     for corner in CORNERS:
-        predicted = printed(RUNS / "model" / corner)["wakeup_ns"]
+        predicted = required_figures(RUNS / "model" / corner)["wakeup_ns"]
         axis.axvline(predicted, color=colours[corner], linestyle=":", linewidth=1)
         data = rawfile.read(RUNS / "wakeup" / corner / "wakeup.raw")
         time = data["time"]
@@ -71,7 +63,7 @@ def compression_plot():
         sweep = bench.gain_steps(data["time"], bench.vector(data, "if_diff"), bench.vector(data, "rf_amplitude"))
         axis.plot([step[0] for step in sweep], [step[1] for step in sweep], "o", markersize=4,
                   color=COLOURS[corner], label=f"{corner}, transistors")
-        values = printed(RUNS / "model" / corner)
+        values = required_figures(RUNS / "model" / corner)
         fit = model.Polynomial(values["a1"], values["a2"], values["a3"])
         swing = 10 ** (values["front_db"] / 20) * np.array([model.dbm_to_available_peak(p) for p in power])
         compression = 20 * np.log10(fit.fundamental(swing) / (fit.a1 * swing))
@@ -89,7 +81,7 @@ def corners_plot():
     names, gains, points, colours = [], [], [], []
     for runs, corners, colour in ((RUNS, CORNERS, "tab:blue"), (CROSSING_RUNS, CROSSINGS, "tab:grey")):
         for corner in corners:
-            values = printed(runs / "compress" / corner)
+            values = required_figures(runs / "compress" / corner)
             names.append(corner)
             gains.append(values["small_signal_gain_db"])
             points.append(values["ip1db_dbm"])

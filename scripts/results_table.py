@@ -10,6 +10,7 @@ mixer_core) simulates the extracted core there. With the schematic run of
 figures beside the extracted ones for those rows.
 """
 
+import functools
 import re
 import sys
 import tomllib
@@ -32,6 +33,16 @@ def figures(folder):
                 match = LINE.match(line)
                 if match:
                     values[match.group(1)] = float(match.group(2))
+    return values
+
+
+@functools.cache
+def required_figures(folder):
+    """Figures of one run folder for the datasheet and its plots, read once; a folder without any
+    stops the caller rather than leaving a gap."""
+    values = figures(folder)
+    if not values:
+        raise SystemExit(f"{folder} holds no figures: run the whole sign-off first")
     return values
 
 
