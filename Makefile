@@ -24,19 +24,22 @@ build/makring_seq.spice: build/makring_seq.json scripts/netlist_spice.py
 	python3 scripts/netlist_spice.py $< $(STDCELL_SPICE) --top makring_seq \
 		--ports CLK,PD,EN,FAST,BOOST,READY --output $@
 
-# mixer_core drawn by script from the kit's device generators
-layout: build/layout/mixer_core.gds
+# drawn blocks, each by its script from the kit's device generators
+DRAWN := $(filter mixer_core lo_buffer if_amp makring_analog,$(basename $(notdir $(wildcard layout/*.tcl))))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
-build/layout/mixer_core.gds: layout/*.tcl layout/gds_fix.py $(VENV)/.done
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/*.tcl layout/gds_fix.py $(VENV)/.done
 	mkdir -p build/layout
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/mixer_core.tcl > build/layout/magic.log 2>&1 \
-		|| { tail -20 build/layout/magic.log; exit 1; }
-	test -s build/layout/mixer_core_raw.gds || { tail -20 build/layout/magic.log; exit 1; }
-	$(PYTHON) layout/gds_fix.py build/layout/mixer_core_raw.gds $@
+	LAYOUT_CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/write.tcl > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
+	test -s build/layout/$*_raw.gds || { tail -20 build/layout/$*.log; exit 1; }
+	$(PYTHON) layout/gds_fix.py build/layout/$*_raw.gds $@
 
-# LU.b and the wide-metal spacing rules, measured by our own script
+# LU.b and the wide-metal spacing rules, measured by our own script on every drawn block
 rules: layout
-	$(PYTHON) layout/rules.py build/layout/mixer_core.gds
+	@set -e; for gds in $(LAYOUTS); do echo "== $$gds"; $(PYTHON) layout/rules.py $$gds; done
 
 venv: $(VENV)/.done
 
@@ -77,7 +80,7 @@ clean:
 # what CI runs: build, unit tests, then every sign-off configuration whole
 check: all
 	$(PYTHON) -m pytest -q tests
-	$(PYTHON) layout/rules.py build/layout/mixer_core.gds
+	$(MAKE) --no-print-directory rules
 	@cat signoff/pending
 	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 		echo "== signoff run $$config"; signoff run $$config; \

@@ -60,7 +60,7 @@ XRLN VDD IFN VSS rppd w=2u l=53.6u
 * The common-mode loop sets most of it through CTRL. The fixed part from PBIAS centres the loop at tt.
 XPBP IFP PBIAS VDD VDD sg13_lv_pmos w=13u l=0.5u ng=13 ; 65 uA
 XPBN IFN PBIAS VDD VDD sg13_lv_pmos w=13u l=0.5u ng=13
-XPCP IFP CTRL VDD VDD sg13_lv_pmos w=32u l=0.5u ng=32 ; 160 uA, four times the loop's diode
+XPCP IFP CTRL VDD VDD sg13_lv_pmos w=32u l=0.5u ng=32 ; 160 uA, twice the loop's diode
 XPCN IFN CTRL VDD VDD sg13_lv_pmos w=32u l=0.5u ng=32
 
 * COMMON-MODE REPLICA
@@ -99,16 +99,18 @@ XRVM VREF VMID VSS rppd w=0.5u l=60u
 XRVB VMID VSS VSS rppd w=0.5u l=60u
 
 * ERROR AMPLIFIER
-XMCT CTAIL NGATE VSS VSS sg13_lv_nmos w=16u l=0.5u ng=8 ; 80 uA
-XMCS SDIODE SENSE CTAIL VSS sg13_lv_nmos w=8u l=0.25u ng=4
-XMCR CTRL VREF CTAIL VSS sg13_lv_nmos w=8u l=0.25u ng=4
-XPCS SDIODE SDIODE DIODES VDD sg13_lv_pmos w=8u l=0.5u ng=8 ; keeps both input drains at one Vgs
-XPCD CTRL CTRL DIODES VDD sg13_lv_pmos w=8u l=0.5u ng=8 ; 40 uA
+* The diodes carry half the trimmed bleed's current, so the pole at CTRL (their gm against the
+* bleeds' gates) sits far enough above the loop's crossover at ff, -40 C and 1.32 V.
+XMCT CTAIL NGATE VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16 ; 160 uA
+XMCS SDIODE SENSE CTAIL VSS sg13_lv_nmos w=16u l=0.25u ng=8
+XMCR CTRL VREF CTAIL VSS sg13_lv_nmos w=16u l=0.25u ng=8
+XPCS SDIODE SDIODE DIODES VDD sg13_lv_pmos w=16u l=0.5u ng=16 ; keeps both input drains at one Vgs
+XPCD CTRL CTRL DIODES VDD sg13_lv_pmos w=16u l=0.5u ng=16 ; 80 uA
 
 * POWER-DOWN
 * The off tail leaks 0.2 uA at ff_hot when its drain is pulled up, so in power-down VREF falls
 * to VSS and the diodes' header opens. The loop takes up the header's 10 mV in operation.
-XPCH DIODES ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=2
+XPCH DIODES ENB VDD VDD sg13_lv_pmos w=16u l=0.13u ng=4
 XPCU CTRL EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; bleed trim off
 .ends if_cmfb
 

@@ -1,9 +1,9 @@
 """Adds the layers that Magic leaves out of the kit's poly resistors.
 
-Magic writes rppd without EXTBlock (111/0), and the kit's decks then see no
-resistor at all. Each PolyRes (128/0) body gets an EXTBlock of the same shape,
-in the cell that holds it. rhigh also lacks nSD and is refused here, because
-no drawn block uses it.
+Magic writes rppd and rhigh without EXTBlock (111/0), and the kit's decks then
+see no resistor at all. Each PolyRes (128/0) body gets an EXTBlock of the same
+shape, in the cell that holds it. rhigh is written without its nSD (7/0) as
+well, which the kit draws over the same area as the pSD.
 """
 
 import sys
@@ -12,6 +12,8 @@ import klayout.db as db
 
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
+PSD = (14, 0)
+NSD = (7, 0)
 
 
 def fix(source, target):
@@ -22,14 +24,20 @@ def fix(source, target):
         layout.write(target)
         return 0
     extblock = layout.layer(*EXTBLOCK)
+    psd = layout.layer(*PSD)
+    nsd = layout.layer(*NSD)
     count = 0
     for cell in layout.each_cell():
-        if cell.name.startswith("rhigh"):
-            raise SystemExit(f"{source}: {cell.name} is an rhigh, which also needs nSD")
         bodies = db.Region(cell.shapes(polyres))
-        if not bodies.is_empty():
-            cell.shapes(extblock).insert(bodies)
-            count += bodies.count()
+        if bodies.is_empty():
+            continue
+        cell.shapes(extblock).insert(bodies)
+        count += bodies.count()
+        if cell.name.startswith("rhigh"):
+            implant = db.Region(cell.shapes(psd))
+            if implant.is_empty():
+                raise SystemExit(f"{source}: {cell.name} has no pSD to copy into nSD")
+            cell.shapes(nsd).insert(implant)
     layout.write(target)
     return count
 

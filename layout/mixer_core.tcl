@@ -131,12 +131,3 @@ proc draw_mixer_core {} {
     core::pin VDD 11 metal1 80.8 10.9 81.2 11.9
     core::pin VSS 12 metal1 80.8 0.2 81.2 0.5
 }
-
-# GDS OUT
-# layout/gds_fix.py adds the EXTBlock that Magic leaves out of the rppd resistors.
-draw_mixer_core
-load mixer_core
-select top cell
-file mkdir build/layout
-gds write build/layout/mixer_core_raw.gds
-quit -noprompt

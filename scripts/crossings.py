@@ -27,6 +27,11 @@ CORNERS = [
     ("sf_27", "sf", 1.2, 27, None),
     ("fs_27", "fs", 1.2, 27, None),
     ("ff_hot_1v08", "ff", 1.08, 85, "bcs"),
+    ("ff_cold_1v08_wcs", "ff", 1.08, -40, "wcs"),
+    ("ff_cold_1v32_wcs", "ff", 1.32, -40, "wcs"),
+    ("ss_cold_1v08_bcs", "ss", 1.08, -40, "bcs"),
+    ("ss_hot_1v08_bcs", "ss", 1.08, 85, "bcs"),
+    ("ss_hot_1v32_bcs", "ss", 1.32, 85, "bcs"),
 ]
 
 BLOCK_BENCHES = [

@@ -1,0 +1,11 @@
+# GDS OUT
+# Draws the cell named by LAYOUT_CELL from layout/CELL.tcl. layout/gds_fix.py then adds
+# the layers that Magic leaves out of the poly resistors.
+set cell $env(LAYOUT_CELL)
+source [file join [file dirname [file normalize [info script]]] $cell.tcl]
+draw_$cell
+load $cell
+select top cell
+file mkdir build/layout
+gds write build/layout/${cell}_raw.gds
+quit -noprompt
