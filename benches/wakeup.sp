@@ -1,50 +1,41 @@
-Makring wake-up from power-down, both CLK phases, against static enables
+Makring wake-up from power-down against a copy with static enables
 .include $ROOT/ip/makring.spice
+
+* RELEASE PHASE
+* early = 0 releases PD 0.5 ns after a CLK edge (the longest FAST window) with IBIAS on through
+* power-down. early = 1 releases it 0.5 ns before an edge (the shortest window) with IBIAS switched
+* on at release, so the bias current has to charge every mirror gate within that window.
+.param early = 0
+.param release = {early ? 31.75n : 32.75n}
+.param ibias_pd = {early ? 0 : 10u}
 
 * SUPPLY
 Vdd vdd 0 {vdd}
 
 * LO AND RF
-* One ideal source per signal feeds every copy through its own 50 ohm.
+* One ideal source per signal feeds both copies through their own 50 ohm.
 Vlop lop_source 0 sin(0 0.4472 2.37g 0 0 0)
 Vlon lon_source 0 sin(0 0.4472 2.37g 0 0 180)
 Vrfp rfp_source 0 sin(0 4.472m 2.4g 0 0 0)
 Vrfn rfn_source 0 sin(0 4.472m 2.4g 0 0 180)
 
-* CLOCK
+* CLOCK AND POWER-DOWN
 * Rising edges at 1 ns plus whole periods of 31.25 ns.
 Vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 15.525n 31.25n)
+Rclk clk_source clk 50
+Vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 0.1n} 0)
+Rpd pd_source pd 50
+Ibias vdd ibias pwl(0 {ibias_pd} {release} {ibias_pd} {release + 0.1n} 10u)
 
-* RELEASE JUST AFTER A CLK EDGE, IBIAS ON THROUGHOUT
-Vpd_after pd_after_source 0 pwl(0 {vdd} 32.75n {vdd} 32.85n 0)
-Rpd_after pd_after_source pd_after 50
-Rclk_after clk_source clk_after 50
-Ibias_after vdd ibias_after dc 10u
-Rlop_after lop_source lop_after 50
-Rlon_after lon_source lon_after 50
-Rrfp_after rfp_source rfp_after 50
-Rrfn_after rfn_source rfn_after 50
-Rload_after ifp_after ifn_after 5k
-Cloadp_after ifp_after 0 0.5p
-Cloadn_after ifn_after 0 0.5p
-Xafter rfp_after rfn_after lop_after lon_after ifp_after ifn_after ibias_after pd_after clk_after
-+ ready_after vdd 0 makring
-
-* RELEASE JUST BEFORE A CLK EDGE, IBIAS SWITCHED ON AT RELEASE
-* This gives the shortest FAST window, and the bias current has to charge every mirror gate within it.
-Vpd_before pd_before_source 0 pwl(0 {vdd} 63.0n {vdd} 63.1n 0)
-Rpd_before pd_before_source pd_before 50
-Rclk_before clk_source clk_before 50
-Ibias_before vdd ibias_before pwl(0 0 63.0n 0 63.1n 10u)
-Rlop_before lop_source lop_before 50
-Rlon_before lon_source lon_before 50
-Rrfp_before rfp_source rfp_before 50
-Rrfn_before rfn_source rfn_before 50
-Rload_before ifp_before ifn_before 5k
-Cloadp_before ifp_before 0 0.5p
-Cloadn_before ifn_before 0 0.5p
-Xbefore rfp_before rfn_before lop_before lon_before ifp_before ifn_before ibias_before pd_before clk_before
-+ ready_before vdd 0 makring
+* WOKEN COPY
+Rlop lop_source lop 50
+Rlon lon_source lon 50
+Rrfp rfp_source rfp 50
+Rrfn rfn_source rfn 50
+Rload ifp ifn 5k
+Cloadp ifp 0 0.5p
+Cloadn ifn 0 0.5p
+Xtop rfp rfn lop lon ifp ifn ibias pd clk ready vdd 0 makring
 
 * STATIC ENABLES, FOR THE FINAL GAIN
 Xtie_en en_static vdd 0 sg13g2_tiehi
@@ -62,18 +53,13 @@ Xstatic rfp_static rfn_static lop_static lon_static ifp_static ifn_static ibias_
 + boost_static vdd 0 makring_analog
 
 .control
-save v(ifp_after) v(ifn_after) v(ifp_before) v(ifn_before) v(ifp_static) v(ifn_static)
-+ v(pd_after) v(pd_before) v(xafter.fast) v(xbefore.fast) v(ibias_after)
-tran 10p 300n 0 20p
-let if_after_edge = v(ifp_after) - v(ifn_after)
-let if_before_edge = v(ifp_before) - v(ifn_before)
+save v(ifp) v(ifn) v(ifp_static) v(ifn_static) v(pd) v(xtop.fast) v(ibias)
+tran 10p 250n 0 20p
+let if_woken = v(ifp) - v(ifn)
 let if_static = v(ifp_static) - v(ifn_static)
-let pd_after_edge = v(pd_after)
-let pd_before_edge = v(pd_before)
-let fast_after_edge = v(xafter.fast)
-let fast_before_edge = v(xbefore.fast)
-let ibias_pd = v(ibias_after)
-write wakeup.raw if_after_edge if_before_edge if_static pd_after_edge pd_before_edge
-+ fast_after_edge fast_before_edge ibias_pd
+let pd_level = v(pd)
+let fast_level = v(xtop.fast)
+let ibias_pin = v(ibias)
+write wakeup.raw if_woken if_static pd_level fast_level ibias_pin
 .endc
 .end

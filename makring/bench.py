@@ -104,6 +104,21 @@ def gain_steps(time, output, rf_amplitude):
     return result
 
 
+def compression(time, output, sweep, least_steps):
+    """P1dB, small-signal gain and the IF output's DC offset at the first step of an RF power sweep."""
+    if len(sweep) < least_steps:
+        raise MeasurementError(f"only {len(sweep)} RF power steps found")
+    powers = [power for power, _, _ in sweep]
+    gains = [gain for _, gain, _ in sweep]
+    point = compression_point(powers, gains)
+    if point is None:
+        raise MeasurementError(f"no 1 dB compression up to {max(powers):.1f} dBm; widen the sweep")
+    # the tone averages out over the whole IF period of the first window
+    return {"ip1db_dbm": point,
+            "small_signal_gain_db": float(np.mean(gains[:2])),
+            "if_offset_mv": window_mean(time, output, sweep[0][2], sweep[0][2] + IF_PERIOD) * 1e3}
+
+
 def compress(folder, vdd):
     """Gain at each RF power step, and the 4.7 GHz products at the IF pair's gates at -14 dBm."""
     data = load(folder, "compress.raw")
@@ -111,27 +126,24 @@ def compress(folder, vdd):
     output = vector(data, "if_diff")
     gates = vector(data, "gate_diff")
     sweep = gain_steps(time, output, vector(data, "rf_amplitude"))
-    powers = [power for power, _, _ in sweep]
-    gains = [gain for _, gain, _ in sweep]
-    figures = {}
+    figures = compression(time, output, sweep, 6)
     for power, _, window in sweep:
         if abs(power + 14) < 0.05:
             if_at_gate = abs(tone(time, gates, F_IF, window, IF_PERIOD))
             products = [abs(tone(time, gates, F_LO + F_RF, window, IF_PERIOD)),
                         abs(tone(time, gates, 3 * F_LO - F_RF, window, IF_PERIOD))]
             figures["hf_product_dbc"] = 20 * math.log10(max(products) / if_at_gate)
-    if len(powers) < 6:
-        raise MeasurementError(f"only {len(powers)} RF power steps found")
     if "hf_product_dbc" not in figures:
         raise MeasurementError("no step at -14 dBm for the 4.7 GHz product")
-    figures["small_signal_gain_db"] = float(np.mean(gains[:2]))
-    # the tone averages out over the whole IF period of the first window
-    figures["if_offset_mv"] = window_mean(time, output, sweep[0][2], sweep[0][2] + IF_PERIOD) * 1e3
-    point = compression_point(powers, gains)
-    if point is None:
-        raise MeasurementError(f"no 1 dB compression up to {max(powers):.1f} dBm; widen the sweep")
-    figures["ip1db_dbm"] = point
     return figures
+
+
+def compress_mismatch(folder, vdd):
+    """Input compression and the IF offset of one mismatch seed, from the short sweep."""
+    data = load(folder, "compress_mismatch.raw")
+    time = vector(data, "time")
+    output = vector(data, "if_diff")
+    return compression(time, output, gain_steps(time, output, vector(data, "rf_amplitude")), 6)
 
 
 def lo_at_rf(data):
@@ -176,6 +188,8 @@ def falling_edge(time, value, level, after=0.0):
 
 
 def wakeup(folder, vdd):
+    """Release to gain within 1 dB of the static copy's final gain, with FAST's fall and the
+    settling after it, and the IBIAS pin in power-down."""
     data = load(folder, "wakeup.raw")
     time = vector(data, "time")
     stop = time[-1]
@@ -184,27 +198,20 @@ def wakeup(folder, vdd):
     final = steady_value(static_gains[::8], 0.05)
     if final is None:
         raise MeasurementError("the static-enable reference is still moving at the end of the run")
-    figures = {"final_gain_db": final}
 
-    times = []
-    for case in ("after_edge", "before_edge"):
-        release = falling_edge(time, vector(data, f"pd_{case}"), vdd / 2)
-        fall = falling_edge(time, vector(data, f"fast_{case}"), vdd / 2, after=release or 0.0)
-        if release is None or fall is None:
-            raise MeasurementError(f"{case}: PD release or FAST fall not found")
-        ends, gains = gain_track(time, vector(data, f"if_{case}"), release, stop)
-        settled = settling_time(ends, gains, final)
-        if settled is None:
-            raise MeasurementError(f"{case}: the gain is not within 1 dB of final by the end of the run")
-        figures[f"wakeup_{case}_ns"] = (settled - release) * 1e9
-        figures[f"fast_fall_{case}_ns"] = (fall - release) * 1e9
-        figures[f"settle_after_fast_{case}_ns"] = (settled - fall) * 1e9
-        times.append(figures[f"wakeup_{case}_ns"])
-        if case == "after_edge":
-            ibias = vector(data, "ibias_pd")
-            figures["ibias_pd_v"] = window_mean(time, ibias, release - 20e-9, release - 1e-9)
-    figures["wakeup_ns"] = worst_case(times)
-    return figures
+    release = falling_edge(time, vector(data, "pd_level"), vdd / 2)
+    fall = falling_edge(time, vector(data, "fast_level"), vdd / 2, after=release or 0.0)
+    if release is None or fall is None:
+        raise MeasurementError("PD release or FAST fall not found")
+    ends, gains = gain_track(time, vector(data, "if_woken"), release, stop)
+    settled = settling_time(ends, gains, final)
+    if settled is None:
+        raise MeasurementError("the gain is not within 1 dB of final by the end of the run")
+    return {"final_gain_db": final,
+            "wakeup_ns": (settled - release) * 1e9,
+            "fast_fall_ns": (fall - release) * 1e9,
+            "settle_after_fast_ns": (settled - fall) * 1e9,
+            "ibias_pd_v": window_mean(time, vector(data, "ibias_pin"), release - 20e-9, release - 1e-9)}
 
 
 def rising_edge(time, value, level):
@@ -273,7 +280,7 @@ def worst_case(values):
     return max(values)
 
 
-BENCHES = {"chain": chain, "compress": compress, "leakage": leakage, "core": core, "wakeup": wakeup,
+BENCHES = {"chain": chain, "compress": compress, "compress_mismatch": compress_mismatch, "leakage": leakage, "core": core, "wakeup": wakeup,
            "startup": startup, "two_tone": two_tone}
 
 

@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model, noise, rawfile, spice
+from . import circuit, model, noise, rawfile, spice
 from .bench import F_IF, F_LO, IF_PERIOD, conversion_gain_db, steps, vector
 from .signals import MeasurementError, tone
 
@@ -65,24 +65,16 @@ def kit_mismatch():
             "cap": float(area.group(1))}
 
 
-def instance_line(circuit, instance):
-    for line in (ROOT / "ip" / circuit).read_text().splitlines():
-        if line.split() and line.split()[0] == instance:
-            return line
-    raise MeasurementError(f"ip/{circuit} has no instance {instance}")
+def circuit_values():
+    """Placeholders of the block decks that come from the circuit files."""
+    return {
+        "ring_wires": circuit.wire_lines(["rfp", "rfn", "lop", "lon", "dp", "dn", "ibias"]),
+        "hold_wires": circuit.wire_lines(["xp", "xn"]),
+        "amplifier_wires": circuit.wire_lines(["ibias", "xp", "xn", "ifp", "ifn"]),
+        "hold_plates": circuit.hold_plates("xp", "xn"),
+        "hold_alone": circuit.hold_plates("hp", "hn"),
+    }
 
-
-def device_fingers(circuit, instance):
-    match = re.search(r"\bng=([0-9]+)", instance_line(circuit, instance))
-    return int(match.group(1)) if match else 1
-
-
-def device_size(circuit, instance):
-    """Width and length in metres of one instance line of a circuit file."""
-    sizes = dict(re.findall(r"\b([wl])=([0-9.]+)u", instance_line(circuit, instance)))
-    if set(sizes) != {"w", "l"}:
-        raise MeasurementError(f"ip/{circuit} has no instance {instance} with w and l")
-    return float(sizes["w"]) * 1e-6, float(sizes["l"]) * 1e-6
 
 
 # BLOCK RUNS
@@ -106,7 +98,7 @@ def perturbed_quads(folder):
 
 
 def run_decks(folder, names):
-    values = dict(DECK_VALUES, perturbed=perturbed_quads(folder))
+    values = dict(DECK_VALUES, perturbed=perturbed_quads(folder), **circuit_values())
     for name in names:
         spice.run(spice.write_deck(DECKS / f"{name}.sp", folder, values))
 
@@ -194,21 +186,21 @@ def imbalances(per_unit, first_swing, gate_swing):
     circuit files. The four switches are taken as alike by the ring's symmetry and independent, so
     their sum has twice one switch's sigma. Every other imbalance is between the P and N sides."""
     kit = kit_mismatch()
-    width, length = device_size("quad.spice", "XMPP")
-    fingers = device_fingers("quad.spice", "XMPP")
+    width, length = circuit.device_size("quad.spice", "XMPP")
+    fingers = circuit.device_fingers("quad.spice", "XMPP")
     threshold = model.pelgrom_sigma(kit["nmos"], width, length)
     # the drawn quad has each finger as its own device, and the kit draws a length for each device
     longer = kit["nmos_length"] / math.sqrt(fingers)
-    final = model.trip_sigma(model.pelgrom_sigma(kit["nmos"], *device_size("lo_final.spice", "Xop_n")),
-                             model.pelgrom_sigma(kit["pmos"], *device_size("lo_final.spice", "Xop_p")))
+    final = model.trip_sigma(model.pelgrom_sigma(kit["nmos"], *circuit.device_size("lo_final.spice", "Xop_n")),
+                             model.pelgrom_sigma(kit["pmos"], *circuit.device_size("lo_final.spice", "Xop_p")))
     # The self-biased stage sits at its own trip point, so its offset only matters against the
     # next inverter's trip point, which its slow output crosses.
     taper = math.hypot(
-        model.trip_sigma(model.pelgrom_sigma(kit["nmos"], *device_size("lo_buffer.spice", "Xn")),
-                         model.pelgrom_sigma(kit["pmos"], *device_size("lo_buffer.spice", "Xp"))),
-        model.trip_sigma(model.pelgrom_sigma(kit["nmos"], *device_size("lo_buffer.spice", "Xt1p_n")),
-                         model.pelgrom_sigma(kit["pmos"], *device_size("lo_buffer.spice", "Xt1p_p"))))
-    plate = kit["cap"] / math.sqrt(math.prod(device_size("lo_coupling.spice", "Xccp")) * 1e12)
+        model.trip_sigma(model.pelgrom_sigma(kit["nmos"], *circuit.device_size("lo_buffer.spice", "Xn")),
+                         model.pelgrom_sigma(kit["pmos"], *circuit.device_size("lo_buffer.spice", "Xp"))),
+        model.trip_sigma(model.pelgrom_sigma(kit["nmos"], *circuit.device_size("lo_buffer.spice", "Xt1p_n")),
+                         model.pelgrom_sigma(kit["pmos"], *circuit.device_size("lo_buffer.spice", "Xt1p_p"))))
+    plate = kit["cap"] / math.sqrt(math.prod(circuit.device_size("lo_coupling.spice", "Xccp")) * 1e12)
     # an offset delays the edge by offset / slope of the self-biased stage's output, taken as a sine
     delay = taper / (2 * math.pi * F_LO * first_swing)
     sides = math.sqrt(2)

@@ -7,7 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import rawfile, spice
+from . import circuit, rawfile, spice
 from .signals import MeasurementError
 
 TEMPLATE = spice.ROOT / "benches" / "model" / "noise.sp"
@@ -157,7 +157,8 @@ def solvers(log_text):
 def run(folder, gate_swing=GATE_SWING):
     """Write and run the noise deck in folder, and return its figures at the IF."""
     folder = Path(folder)
-    deck = spice.write_deck(TEMPLATE, folder, {"gate_swing": gate_swing})
+    wires = circuit.wire_lines(["ibias", "rfp", "rfn", "xp", "xn", "ifp", "ifn"])
+    deck = spice.write_deck(TEMPLATE, folder, {"gate_swing": gate_swing, "noise_wires": wires})
     solvers(spice.run(deck))
     band(folder / "noise_band.raw")
     return read(folder / "noise_if.raw")

@@ -136,3 +136,80 @@ def test_startup_without_settling_fails(tmp_path):
     write_raw(tmp_path / "startup.raw", startup_vectors(2e-9, 200e-9))
     with pytest.raises(bench.MeasurementError):
         bench.startup(tmp_path, 1.2)
+
+
+def sweep_vectors(powers, p1db_dbm):
+    """RF amplitude steps (three IF periods, then two each) and an IF output compressing as a cubic."""
+    period = bench.IF_PERIOD
+    bounds = np.concatenate([[0], 3 * period + 2 * period * np.arange(len(powers))])
+    time = np.linspace(0, bounds[-1], 150001)
+    step = np.clip(np.searchsorted(bounds, time, side="right") - 1, 0, len(powers) - 1)
+    amplitude = np.sqrt(200 * 1e-3 * 10 ** (np.array(powers)[step] / 10))
+    x_1db = math.sqrt(2 * 100 * 1e-3 * 10 ** (p1db_dbm / 10))
+    output_peak = 3.0 * amplitude - 0.75 * 0.145 * 3.0 / x_1db ** 2 * amplitude ** 3
+    return {"time": time, "if_diff": 0.004 + output_peak * np.sin(2 * np.pi * bench.F_IF * time),
+            "rf_amplitude": amplitude}
+
+
+@pytest.mark.parametrize("p1db_dbm", [-13.0, -9.5])
+def test_short_compression_sweep(tmp_path, p1db_dbm):
+    write_raw(tmp_path / "compress_mismatch.raw", sweep_vectors([-40, -30, -14, -12, -10, -8], p1db_dbm))
+    figures = bench.compress_mismatch(tmp_path, 1.2)
+    assert figures["ip1db_dbm"] == pytest.approx(p1db_dbm, abs=0.3)
+    assert figures["if_offset_mv"] == pytest.approx(4.0, abs=0.01)
+
+
+def test_short_sweep_that_never_compresses_fails(tmp_path):
+    write_raw(tmp_path / "compress_mismatch.raw", sweep_vectors([-40, -30, -14, -12, -10, -8], 0.0))
+    with pytest.raises(bench.MeasurementError, match="no 1 dB compression"):
+        bench.compress_mismatch(tmp_path, 1.2)
+
+
+def test_short_sweep_with_too_few_steps_fails(tmp_path):
+    write_raw(tmp_path / "compress_mismatch.raw", sweep_vectors([-40, -30, -12], -12.0))
+    with pytest.raises(bench.MeasurementError, match="steps"):
+        bench.compress_mismatch(tmp_path, 1.2)
+
+
+def wakeup_vectors(release, fall, tau, stop=250e-9, points=125001, static_settled=True):
+    """A woken copy whose tone recovers from a tenth of final with time constant tau after FAST falls."""
+    time = np.linspace(0, stop, points)
+    peak = 0.02
+    recovered = np.where(time < fall, 0.1, 1 - 0.9 * np.exp(-np.clip(time - fall, 0, None) / tau))
+    carrier = np.sin(2 * np.pi * bench.F_IF * time)
+    static = peak if static_settled else peak * (1 - 0.5 * np.exp(-time / 100e-9))
+    return {"time": time, "if_woken": peak * recovered * carrier, "if_static": static * carrier,
+            "pd_level": np.where(time < release, 1.2, 0.0), "fast_level": np.where(time < fall, 1.2, 0.0),
+            "ibias_pin": np.where(time < release, 0.4, 0.6)}
+
+
+@pytest.mark.parametrize("release, window, tau", [(32.75e-9, 93.75e-9, 7e-9), (31.75e-9, 62.5e-9, 12e-9)])
+def test_wakeup_of_a_known_recovery(tmp_path, release, window, tau):
+    write_raw(tmp_path / "wakeup.raw", wakeup_vectors(release, release + window, tau))
+    figures = bench.wakeup(tmp_path, 1.2)
+    # within 1 dB once 0.9 exp(-t / tau) falls to 1 - 10^(-1/20); the sliding window reports its end
+    crossing = window + tau * math.log(0.9 / (1 - 10 ** (-1 / 20)))
+    assert crossing * 1e9 <= figures["wakeup_ns"] <= (crossing + bench.IF_PERIOD) * 1e9
+    assert figures["fast_fall_ns"] == pytest.approx(window * 1e9, abs=0.01)
+    assert figures["ibias_pd_v"] == pytest.approx(0.4)
+    assert figures["final_gain_db"] == pytest.approx(bench.conversion_gain_db(0.02, bench.RF_DBM), abs=0.01)
+
+
+def test_wakeup_without_fast_fall_fails(tmp_path):
+    vectors = wakeup_vectors(32.75e-9, 126.5e-9, 7e-9)
+    vectors["fast_level"] = np.full_like(vectors["time"], 1.2)
+    write_raw(tmp_path / "wakeup.raw", vectors)
+    with pytest.raises(bench.MeasurementError, match="FAST"):
+        bench.wakeup(tmp_path, 1.2)
+
+
+def test_wakeup_against_a_moving_reference_fails(tmp_path):
+    write_raw(tmp_path / "wakeup.raw", wakeup_vectors(32.75e-9, 126.5e-9, 7e-9, static_settled=False))
+    with pytest.raises(bench.MeasurementError, match="reference"):
+        bench.wakeup(tmp_path, 1.2)
+
+
+def test_wakeup_that_never_settles_fails(tmp_path):
+    write_raw(tmp_path / "wakeup.raw", wakeup_vectors(32.75e-9, 126.5e-9, 60e-9))
+    with pytest.raises(bench.MeasurementError, match="within 1 dB"):
+        bench.wakeup(tmp_path, 1.2)

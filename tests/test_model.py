@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from makring import model, model_bench
+from makring import circuit, model, model_bench
 from makring.signals import MeasurementError, tone
 
 F_IF = model.F_IF
@@ -190,6 +190,6 @@ def test_kit_parameter_parsed_and_garbled_one_fails(tmp_path):
 
 
 def test_device_size_from_the_circuit_file():
-    assert model_bench.device_size("quad.spice", "XMPP") == pytest.approx((10e-6, 0.13e-6))
+    assert circuit.device_size("quad.spice", "XMPP") == pytest.approx((10e-6, 0.13e-6))
     with pytest.raises(MeasurementError):
-        model_bench.device_size("quad.spice", "XNONE")
+        circuit.device_size("quad.spice", "XNONE")

@@ -18,23 +18,15 @@ Rlop lop_source lop 50
 Rlon lon_source lon 50
 Rrfp rfp 0 50
 Rrfn rfn 0 50
-Cwire_rfp rfp 0 40f
-Cwire_rfn rfn 0 40f
-Cwire_lop lop 0 40f
-Cwire_lon lon 0 40f
-Cwire_dp dp 0 15f
-Cwire_dn dn 0 15f
-Cwire_ibias ibias 0 40f
+@ring_wires@
 Xbuffer lop lon en dp dn vdd 0 lo_buffer
 Vfinal dp dp_final dc {final_offset}
 Xfinal dp_final dn en op on vdd 0 lo_final
 Xcoupling op on gp gn vb low 0 lo_coupling
 Cextra op gp {cc_extra}
 Xbias ibias en low vb vdd 0 gate_bias
-Xch1 xp xn cap_cmim w=31.6u l=31.6u
-Xch2 xn xp cap_cmim w=31.6u l=31.6u
-Cwire_xp xp 0 25f
-Cwire_xn xn 0 25f
+@hold_plates@
+@hold_wires@
 .ends
 
 * COPIES

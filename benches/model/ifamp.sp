@@ -12,13 +12,9 @@ Xtie_low low vdd 0 sg13g2_tielo
 
 .subckt if_copy xp xn ifp ifn en low vdd
 Ibias vdd ibias dc 10u
-Cwire_ibias ibias 0 40f
 Xbias ibias en low vb vdd 0 gate_bias
 Xif xp xn ifp ifn ibias en low low vdd 0 if_amp
-Cwire_xp xp 0 25f
-Cwire_xn xn 0 25f
-Cwire_ifp ifp 0 30f
-Cwire_ifn ifn 0 30f
+@amplifier_wires@
 Rload ifp ifn 5k
 Cloadp ifp 0 0.5p
 Cloadn ifn 0 0.5p
@@ -33,8 +29,7 @@ Xsmall xp xn ifp ifn en low vdd if_copy
 * Its admittance is taken off the amplifier's, which leaves what the amplifier adds to the ring's load.
 Vhp hp 0 dc 0 ac 0.5
 Vhn hn 0 dc 0 ac 0.5 180
-Xch1 hp hn cap_cmim w=31.6u l=31.6u
-Xch2 hn hp cap_cmim w=31.6u l=31.6u
+@hold_alone@
 
 * COMPRESSION
 * Peak differential input at the ring side (XP-XN), stepped every two IF periods:

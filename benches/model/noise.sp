@@ -9,7 +9,6 @@ Vdd vdd 0 {vdd}
 Rstrap_core vdd vdd_core 0.5
 Rstrap_if vdd vdd_if 0.5
 Ibias vdd ibias dc 10u
-Cwire_ibias ibias 0 40f
 Xtie_en en vdd 0 sg13g2_tiehi
 Xtie_low low vdd 0 sg13g2_tielo
 Xbias ibias en low vb vdd_core 0 gate_bias
@@ -21,8 +20,7 @@ Vrfp rfp_source 0 dc 0 ac 1
 Vrfn rfn_source 0 dc 0
 Rrfp rfp_source rfp 50
 Rrfn rfn_source rfn 50
-Cwire_rfp rfp 0 40f
-Cwire_rfn rfn 0 40f
+@noise_wires@
 
 * HELD LO
 * The gates keep their real path to VB through R_b and to the driver through C_c, and a DC
@@ -39,10 +37,6 @@ Vgn gn gn_bias dc {-gate_swing}
 * RING AND IF AMPLIFIER
 Xquad rfp rfn xp xn gp gn 0 quad
 Xif xp xn ifp ifn ibias en low low vdd_if 0 if_amp
-Cwire_xp xp 0 25f
-Cwire_xn xn 0 25f
-Cwire_ifp ifp 0 30f
-Cwire_ifn ifn 0 30f
 
 * LOAD
 Rload ifp ifn 5k

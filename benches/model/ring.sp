@@ -1,7 +1,6 @@
 Makring model block run: LO path and drawn core into the hold capacitor, -40 dBm RF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
-.option method=gear reltol=1e-4
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
@@ -15,13 +14,11 @@ Vrfp rfp_source 0 sin(0 4.472m 2.4g 0 0 0)
 Vrfn rfn_source 0 sin(0 4.472m 2.4g 0 0 180)
 
 * HOLD CAPACITOR LOAD
-* The same plates as the IF amplifier's C_h with the route's wire load. The IF amplifier's own input
-* admittance is added by the model from its .ac run.
+* The IF amplifier's C_h plates and the top level's wire loads, both taken from the circuit files. The
+* IF amplifier's own input admittance is added by the model from its .ac run.
 .subckt hold_load xp xn
-Xch1 xp xn cap_cmim w=31.6u l=31.6u
-Xch2 xn xp cap_cmim w=31.6u l=31.6u
-Cwp xp 0 25f
-Cwn xn 0 25f
+@hold_plates@
+@hold_wires@
 .ends
 
 * LO PATH AND CORE
@@ -31,13 +28,7 @@ Rlop lop_source lop 50
 Rlon lon_source lon 50
 Rrfp rfp_source rfp 50
 Rrfn rfn_source rfn 50
-Cwire_rfp rfp 0 40f
-Cwire_rfn rfn 0 40f
-Cwire_lop lop 0 40f
-Cwire_lon lon 0 40f
-Cwire_dp dp 0 15f
-Cwire_dn dn 0 15f
-Cwire_ibias ibias 0 40f
+@ring_wires@
 Xbuffer lop lon en dp dn vdd 0 lo_buffer
 Xcore rfp rfn dp dn xp xn ibias en low low vdd 0 mixer_core
 Xload xp xn hold_load

@@ -2,7 +2,6 @@ Makring model block run: bias nodes from enable, FAST held for the longest seque
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $ROOT/ip/makring.spice
-.option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 10u
