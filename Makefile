@@ -7,12 +7,12 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer venv layout rules test chain model logic flow two-tone signoff check plots datasheet blocks crossings \
+.PHONY: all sequencer venv layout extracted rules test chain model logic flow two-tone signoff check plots datasheet blocks crossings \
 	schematic-figures clean
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: sequencer venv layout
+all: sequencer venv layout extracted
 
 sequencer: build/makring_seq.spice
 
@@ -36,6 +36,17 @@ build/layout/%.gds: layout/*.tcl layout/gds_fix.py $(VENV)/.done
 		|| { tail -20 build/layout/$*.log; exit 1; }
 	test -s build/layout/$*_raw.gds || { tail -20 build/layout/$*.log; exit 1; }
 	$(PYTHON) layout/gds_fix.py build/layout/$*_raw.gds $@
+
+# Magic's extraction of each drawn block, from its own configuration, with the parallel fingers
+# of every device merged; the models' testbenches simulate these
+MERGED := $(DRAWN:%=build/extracted/%.merged.spice)
+
+extracted: $(MERGED)
+
+build/extracted/%.merged.spice: build/layout/%.gds signoff/%.toml layout/merge_fingers.py $(VENV)/.done
+	mkdir -p build/extracted
+	signoff extract signoff/$*.toml > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
+	$(PYTHON) layout/merge_fingers.py build/extracted/$*.spice $@
 
 # LU.b and the wide-metal spacing rules, measured by our own script on every drawn block
 rules: layout
@@ -78,13 +89,23 @@ clean:
 	rm -rf build
 
 # what CI runs: build, unit tests, then every sign-off configuration whole
+# The configurations run side by side, so that the drawn blocks' single-threaded DRC and LVS
+# overlap the long spec check of makring. Each log is printed whole when its run ends.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFF_RUNS)
+
 check: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
 	@cat signoff/pending
-	@set -e; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-		echo "== signoff run $$config"; signoff run $$config; \
-	done
+	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
+
+signoff-%:
+	@mkdir -p build/logs
+	@start=$$(date +%s); signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1; status=$$?; \
+		echo "== signoff run signoff/$*.toml ($$(( $$(date +%s) - start )) s, exit $$status)"; \
+		cat build/logs/signoff-$*.log; exit $$status
 
 # the datasheet, from the same run folders, the two-tone run and the plots
 datasheet: plots

@@ -32,17 +32,11 @@ Cloadn ifn 0 0.5p
 Xtop rfp rfn lop lon ifp ifn ibias pd clk ready vdd 0 makring
 
 .control
-save v(ifp) v(ifn) vdd#branch @r.xtop.xanalog.rstrap_lo[i] @r.xtop.xanalog.rstrap_core[i]
-+ @r.xtop.xanalog.rstrap_if[i] @r.xtop.rstrap_seq[i]
-+ @n.xtop.xanalog.xif.xstage.xmt.nsg13_lv_nmos[vds] @n.xtop.xanalog.xif.xstage.xmt.nsg13_lv_nmos[vdss]
+save v(ifp) v(ifn) vdd#branch @r.xtop.rstrap_seq[i]
 tran 10p 300n 0 20p
 let if_diff = v(ifp) - v(ifn)
 let supply_current = -vdd#branch
-let i_lo_buffer = @r.xtop.xanalog.rstrap_lo[i]
-let i_mixer_core = @r.xtop.xanalog.rstrap_core[i]
-let i_if_amp = @r.xtop.xanalog.rstrap_if[i]
 let i_makring_seq = @r.xtop.rstrap_seq[i]
-let tail_margin = @n.xtop.xanalog.xif.xstage.xmt.nsg13_lv_nmos[vds] - @n.xtop.xanalog.xif.xstage.xmt.nsg13_lv_nmos[vdss]
-write chain.raw if_diff supply_current i_lo_buffer i_mixer_core i_if_amp i_makring_seq tail_margin
+write chain.raw if_diff supply_current i_makring_seq
 .endc
 .end

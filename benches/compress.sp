@@ -33,13 +33,23 @@ Cloadp ifp 0 0.5p
 Cloadn ifn 0 0.5p
 
 Xtop rfp rfn lop lon ifp ifn ibias en fast boost vdd 0 makring_analog
+Xpins rfp rfn lop lon ifp ifn ibias 0 makring_pins
+
+* TAIL SATURATION VOLTAGE
+* A copy of the IF amplifier's tail device (XMT) in the testbench, its gate held by a follower at
+* the IBIAS pin, which the tail's mirror gate follows with no DC current. Its V_dsat is the tail's,
+* since V_dsat does not follow V_DS; the drawn tail's own parameters are lost in extraction.
+Etail_gate tail_gate 0 ibias 0 1
+Xtail_copy tail_gate tail_gate 0 0 sg13_lv_nmos w=122u l=0.5u ng=61
 
 .control
-save v(ifp) v(ifn) v(xtop.xif.xstage.gp) v(xtop.xif.xstage.gn) v(amplitude)
+save v(ifp) v(ifn) v(xtop.xif.xstage.gp) v(xtop.xif.xstage.gn) v(amplitude) v(xtop.xif.xstage.tail)
++ @n.xtail_copy.nsg13_lv_nmos[vdss]
 tran 10p 700n 0 20p
 let if_diff = v(ifp) - v(ifn)
 let gate_diff = v(xtop.xif.xstage.gp) - v(xtop.xif.xstage.gn)
 let rf_amplitude = v(amplitude)
-write compress.raw if_diff gate_diff rf_amplitude
+let tail_margin = v(xtop.xif.xstage.tail) - @n.xtail_copy.nsg13_lv_nmos[vdss]
+write compress.raw if_diff gate_diff rf_amplitude tail_margin
 .endc
 .end

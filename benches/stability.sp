@@ -12,8 +12,8 @@ Xenb_v enb_v vdd 0 sg13g2_tielo
 Rlo_v lo_v 0 50
 Xstage_v lo_v in_v fb_v out_v en_v enb_v vdd 0 lo_selfbias
 Vinj in_v fb_v dc 0 ac 1
-Xload_vn 0 out_v 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xload_vp vdd out_v vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xload_vn 0 out_v 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=2
+Xload_vp vdd out_v vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
 Cwire_v out_v 0 2f
 
 * CURRENT INJECTION
@@ -23,8 +23,8 @@ Rlo_i lo_i 0 50
 Xstage_i lo_i in_i fb_i out_i en_i enb_i vdd 0 lo_selfbias
 Vmeas fb_i in_i dc 0
 Iinj 0 in_i dc 0 ac 1
-Xload_in 0 out_i 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xload_ip vdd out_i vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xload_in 0 out_i 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=2
+Xload_ip vdd out_i vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
 Cwire_i out_i 0 2f
 
 * LOOP GAIN ARITHMETIC
@@ -74,8 +74,8 @@ Xenb_t enb_t vdd 0 sg13g2_tielo
 Vsup_t vdd vdd_t 0
 Rlo_t lo_t 0 50
 Xstage_t lo_t in_t in_t out_t en_t enb_t vdd_t 0 lo_selfbias
-Xload_tn 0 out_t 0 0 sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xload_tp vdd out_t vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1
+Xload_tn 0 out_t 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=2
+Xload_tp vdd out_t vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
 Vunit unit 0 dc 0 ac 1
 Btrip trip 0 V=i(Vsup_t)*1e6*v(unit)
 

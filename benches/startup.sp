@@ -29,6 +29,7 @@ Cloadp ifp 0 0.5p
 Cloadn ifn 0 0.5p
 
 Xtop rfp rfn lop lon ifp ifn ibias en fast boost vdd 0 makring_analog
+Xpins rfp rfn lop lon ifp ifn ibias 0 makring_pins
 
 .control
 save v(en) v(xtop.xbuffer.inp) v(xtop.xbuffer.inn) v(ifp) v(ifn)

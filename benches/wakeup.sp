@@ -51,6 +51,8 @@ Cloadp_static ifp_static 0 0.5p
 Cloadn_static ifn_static 0 0.5p
 Xstatic rfp_static rfn_static lop_static lon_static ifp_static ifn_static ibias_static en_static fast_static
 + boost_static vdd 0 makring_analog
+Xpins_static rfp_static rfn_static lop_static lon_static ifp_static ifn_static ibias_static 0
++ makring_pins
 
 .control
 save v(ifp) v(ifn) v(ifp_static) v(ifn_static) v(pd) v(xtop.fast) v(ibias)

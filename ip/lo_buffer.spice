@@ -9,12 +9,12 @@ Xcin LO IN cap_cmim w=10u l=10u                  ; 150 fF, 448 ohm at 2.37 GHz
 Xrf OUT FB VSS rhigh w=0.5u l=15u                ; about 45 kohm, R_f*C_in near 7 ns
 
 * INVERTER
-Xp OUT IN HEAD VDD sg13_lv_pmos w=2u l=0.13u ng=1 ; trip near VDD/2
-Xn OUT IN FOOT VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; trip current 20 uA (tt), 1.7 uA (ss_cold)
+Xp OUT IN HEAD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; trip near VDD/2
+Xn OUT IN FOOT VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; trip current 40 uA (tt), 3.5 uA (ss_cold)
 
 * ENABLE SWITCHES
-Xhead HEAD ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; twice the inverter width
-Xfoot FOOT EN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
+Xhead HEAD ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; twice the inverter width
+Xfoot FOOT EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
 .ends lo_selfbias
 
 
@@ -30,22 +30,25 @@ Xfirstp LOP INP INP S1P EN ENB VDD VSS lo_selfbias
 Xfirstn LON INN INN S1N EN ENB VDD VSS lo_selfbias
 
 * TAPER STAGE 1
-Xt1p_p T1P S1P H1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 ; light load on the self-biased stage
-Xt1p_n T1P S1P F1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xt1n_p T1N S1N H1 VDD sg13_lv_pmos w=1.2u l=0.13u ng=1
-Xt1n_n T1N S1N F1 VSS sg13_lv_nmos w=0.6u l=0.13u ng=1
-Xh1 H1 ENB VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=2
-Xf1 F1 EN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
+* The self-biased stage, this stage and the latch are sized so that S1 and T1 still swing near the
+* rails at ss_cold with about 3 fF of wiring on each. At half these widths the extracted buffer's
+* duty cycle spread over 17 to 75 % across ten mismatch seeds there.
+Xt1p_p T1P S1P H1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 ; light load on the self-biased stage
+Xt1p_n T1P S1P F1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=2
+Xt1n_p T1N S1N H1 VDD sg13_lv_pmos w=2.4u l=0.13u ng=2
+Xt1n_n T1N S1N F1 VSS sg13_lv_nmos w=1.2u l=0.13u ng=2
+Xh1 H1 ENB VDD VDD sg13_lv_pmos w=9.6u l=0.13u ng=4
+Xf1 F1 EN VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=4
 
 * ANTIPHASE LATCH
 * Half the strength of taper stage 1, enough to pull the two sides into antiphase
 * without stalling the edges.
-Xxp_p T1P T1N HX VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xxp_n T1P T1N FX VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xxn_p T1N T1P HX VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
-Xxn_n T1N T1P FX VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
-Xhx HX ENB VDD VDD sg13_lv_pmos w=2.4u l=0.13u ng=1
-Xfx FX EN VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1
+Xxp_p T1P T1N HX VDD sg13_lv_pmos w=1.2u l=0.13u ng=2
+Xxp_n T1P T1N FX VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
+Xxn_p T1N T1P HX VDD sg13_lv_pmos w=1.2u l=0.13u ng=2
+Xxn_n T1N T1P FX VSS sg13_lv_nmos w=0.6u l=0.13u ng=2
+Xhx HX ENB VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=2
+Xfx FX EN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
 
 * TAPER STAGE 2
 Xt2p_p DP T1P H2 VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 ; fan-out of 4 into lo_final

@@ -1,6 +1,6 @@
 # GDS OUT
-# Draws the cell named by LAYOUT_CELL from layout/CELL.tcl. layout/gds_fix.py then adds
-# the layers that Magic leaves out of the poly resistors.
+# Draws the cell named by LAYOUT_CELL from layout/CELL.tcl and writes its GDS and its LEF
+# abstract. layout/gds_fix.py then adds the layers that Magic leaves out of the poly resistors.
 set cell $env(LAYOUT_CELL)
 source [file join [file dirname [file normalize [info script]]] $cell.tcl]
 draw_$cell
@@ -8,4 +8,5 @@ load $cell
 select top cell
 file mkdir build/layout
 gds write build/layout/${cell}_raw.gds
+lef write build/layout/${cell}.lef -hide
 quit -noprompt

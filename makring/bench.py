@@ -55,8 +55,8 @@ def window_mean(time, value, start, stop, step=2e-12):
     return float(np.mean(uniform(time, value, start, stop, step)[1]))
 
 
-def chain(folder, vdd):
-    data = load(folder, "chain.raw")
+def conversion(data, vdd):
+    """IF frequency, gain and supply power over the last IF periods of a run at -40 dBm RF."""
     time = vector(data, "time")
     output = vector(data, "if_diff")
     stop = time[-1]
@@ -72,11 +72,20 @@ def chain(folder, vdd):
     figures["gain_db"] = conversion_gain_db(if_tone, RF_DBM)
     figures["if_phase_deg"] = math.degrees(np.angle(if_tone))
     figures["power_mw"] = vdd * window_mean(time, vector(data, "supply_current"), start, stop) * 1e3
-    for block in ("lo_buffer", "mixer_core", "if_amp", "makring_seq"):
-        current = window_mean(time, vector(data, f"i_{block}"), start, stop)
-        figures[f"{block}_ua"] = current * 1e6
-    figures["tail_vds_margin_mv"] = window_mean(time, vector(data, "tail_margin"), start, stop) * 1e3
     return figures
+
+
+def chain(folder, vdd):
+    data = load(folder, "chain.raw")
+    figures = conversion(data, vdd)
+    time = vector(data, "time")
+    figures["makring_seq_ua"] = window_mean(time, vector(data, "i_makring_seq"), time[-1] - 3 * IF_PERIOD,
+                                            time[-1]) * 1e6
+    return figures
+
+
+def macro(folder, vdd):
+    return conversion(load(folder, "macro.raw"), vdd)
 
 
 def steps(time, amplitude, shortest):
@@ -127,6 +136,8 @@ def compress(folder, vdd):
     gates = vector(data, "gate_diff")
     sweep = gain_steps(time, output, vector(data, "rf_amplitude"))
     figures = compression(time, output, sweep, 6)
+    first = sweep[0][2]
+    figures["tail_vds_margin_mv"] = window_mean(time, vector(data, "tail_margin"), first, first + IF_PERIOD) * 1e3
     for power, _, window in sweep:
         if abs(power + 14) < 0.05:
             if_at_gate = abs(tone(time, gates, F_IF, window, IF_PERIOD))
@@ -280,7 +291,7 @@ def worst_case(values):
     return max(values)
 
 
-BENCHES = {"chain": chain, "compress": compress, "compress_mismatch": compress_mismatch, "leakage": leakage, "core": core, "wakeup": wakeup,
+BENCHES = {"chain": chain, "macro": macro, "compress": compress, "compress_mismatch": compress_mismatch, "leakage": leakage, "core": core, "wakeup": wakeup,
            "startup": startup, "two_tone": two_tone}
 
 

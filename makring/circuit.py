@@ -16,13 +16,83 @@ def wire_loads():
     return loads
 
 
-def wire_lines(nets):
-    """The top level's wire loads on these nets, as deck lines to ground."""
+def subcircuits(text):
+    """Ports and body lines of each subcircuit of a netlist, by lower-case name."""
+    found = {}
+    name = None
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            name = fields[1].lower()
+            found[name] = ([port.lower() for port in fields[2:] if "=" not in port], [])
+        elif keyword == ".ends":
+            name = None
+        elif name and not keyword.startswith("*"):
+            found[name][1].append(fields)
+    return found
+
+
+def net_capacitance(body):
+    """Extracted capacitance on each net of a subcircuit body, every capacitor counted as to ground."""
+    total = {}
+    for fields in body:
+        if fields[0][0].lower() != "c" or len(fields) < 4:
+            continue
+        try:
+            value = float(fields[3])
+        except ValueError as error:
+            raise MeasurementError(f"unreadable capacitor line: {' '.join(fields)}") from error
+        for net in fields[1:3]:
+            total[net.lower()] = total.get(net.lower(), 0.0) + value
+    return total
+
+
+def route_loads(netlist_text, macro="makring_analog"):
+    """Wiring capacitance of the routes between the blocks of the drawn macro, by net.
+
+    Each net's capacitance in the macro's extraction, less what the extraction of each block that
+    it reaches has on its own port, leaves the route's. A macro given as a schematic has none.
+    """
+    cells = subcircuits(netlist_text)
+    if macro not in cells:
+        raise MeasurementError(f"the netlist has no subcircuit {macro}")
+    schematic = subcircuits((ROOT / "ip" / f"{macro}.spice").read_text())
+    if macro not in schematic:
+        raise MeasurementError(f"ip/{macro}.spice has no subcircuit {macro}")
+    routes = net_capacitance(cells[macro][1])
+    for fields in schematic[macro][1]:
+        if fields[0][0].lower() != "x":
+            continue
+        block = fields[-1].lower()
+        if block not in cells:
+            raise MeasurementError(f"the netlist has no subcircuit {block} of the macro")
+        ports, body = cells[block]
+        own = net_capacitance(body)
+        for net, port in zip((field.lower() for field in fields[1:-1]), ports):
+            routes[net] = routes.get(net, 0.0) - own.get(port, 0.0)
+    negative = {net: value for net, value in routes.items() if value < -1e-16}
+    if negative:
+        raise MeasurementError(f"the macro has less capacitance than its blocks on {', '.join(sorted(negative))}")
+    return routes
+
+
+def wire_lines(nets, netlist_text=None):
+    """The wire loads on these nets, as deck lines to ground: the top level's estimate where it has
+    one, and the route of the drawn macro from its extraction where the netlist holds it."""
     loads = wire_loads()
-    missing = [net for net in nets if net not in loads]
-    if missing:
-        raise MeasurementError(f"ip/makring.spice has no wire load on {', '.join(missing)}")
-    return "\n".join(f"Cwire_{net} {net} 0 {loads[net]}" for net in nets)
+    routes = route_loads(netlist_text) if netlist_text is not None else {}
+    lines = []
+    for net in nets:
+        if net not in loads and routes.get(net, 0.0) <= 0:
+            raise MeasurementError(f"no wire load on {net} in ip/makring.spice or the macro's extraction")
+        if net in loads:
+            lines.append(f"Cwire_{net} {net} 0 {loads[net]}")
+        if routes.get(net, 0.0) > 0:
+            lines.append(f"Croute_{net} {net} 0 {routes[net]:.4g}")
+    return "\n".join(lines)
 
 
 def hold_plates(plus, minus):

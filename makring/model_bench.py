@@ -65,12 +65,12 @@ def kit_mismatch():
             "cap": float(area.group(1))}
 
 
-def circuit_values():
-    """Placeholders of the block decks that come from the circuit files."""
+def circuit_values(netlist):
+    """Placeholders of the block decks that come from the circuit files and the macro's extraction."""
     return {
-        "ring_wires": circuit.wire_lines(["rfp", "rfn", "lop", "lon", "dp", "dn", "ibias"]),
-        "hold_wires": circuit.wire_lines(["xp", "xn"]),
-        "amplifier_wires": circuit.wire_lines(["ibias", "xp", "xn", "ifp", "ifn"]),
+        "ring_wires": circuit.wire_lines(["rfp", "rfn", "lop", "lon", "dp", "dn", "ibias"], netlist),
+        "hold_wires": circuit.wire_lines(["xp", "xn"], netlist),
+        "amplifier_wires": circuit.wire_lines(["ibias", "xp", "xn", "ifp", "ifn"], netlist),
         "hold_plates": circuit.hold_plates("xp", "xn"),
         "hold_alone": circuit.hold_plates("hp", "hn"),
     }
@@ -97,8 +97,8 @@ def perturbed_quads(folder):
     return path
 
 
-def run_decks(folder, names):
-    values = dict(DECK_VALUES, perturbed=perturbed_quads(folder), **circuit_values())
+def run_decks(folder, names, netlist):
+    values = dict(DECK_VALUES, perturbed=perturbed_quads(folder), **circuit_values(netlist))
     for name in names:
         spice.run(spice.write_deck(DECKS / f"{name}.sp", folder, values))
 
@@ -214,7 +214,7 @@ def imbalances(per_unit, first_swing, gate_swing):
         "taper_delay_sigma_ps": delay * 1e12, "coupling_sigma_pct": plate * 100, "gate_swing_v": gate_swing}
 
 
-def figures(folder, with_noise=True):
+def figures(folder, netlist, with_noise=True):
     ring = ring_run(folder)
     amplifier = ifamp_run(folder)
     gain = model.Gain(ring_factor=ring["ring_factor"], source_impedance=ring["source_impedance"],
@@ -273,7 +273,7 @@ def figures(folder, with_noise=True):
 
     if with_noise:
         # the switches are held at the gate swing of the ring run, the DSB estimate being labelled so
-        estimate = noise.run(folder, gate_swing=f"{ring['gate_swing']:.4f}")
+        estimate = noise.run(folder, netlist, gate_swing=f"{ring['gate_swing']:.4f}")
         result.update({name: value for name, value in estimate.items() if np.isscalar(value)})
     return result
 
@@ -283,10 +283,11 @@ def main(argv=None):
     parser.add_argument("--no-noise", action="store_true", help="leave out the .noise estimate")
     args = parser.parse_args(argv)
     try:
-        folder = Path(spice.environment()["SIGNOFF_DIR"])
-        names = ["chain", "ring", "ifamp", "feed", "wake"]
-        run_decks(folder, names)
-        result = figures(folder, with_noise=not args.no_noise)
+        environment = spice.environment()
+        folder = Path(environment["SIGNOFF_DIR"])
+        netlist = Path(environment["SIGNOFF_NETLIST"]).read_text()
+        run_decks(folder, ["chain", "ring", "ifamp", "feed", "wake"], netlist)
+        result = figures(folder, netlist, with_noise=not args.no_noise)
     except (MeasurementError, rawfile.RawFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

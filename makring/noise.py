@@ -154,10 +154,11 @@ def solvers(log_text):
         raise MeasurementError(f"noise run used {', '.join(sorted(set(used)))}; .noise needs the sparse solver")
 
 
-def run(folder, gate_swing=GATE_SWING):
-    """Write and run the noise deck in folder, and return its figures at the IF."""
+def run(folder, netlist, gate_swing=GATE_SWING):
+    """Write and run the noise deck in folder, and return its figures at the IF. The netlist given
+    is the one the deck simulates, whose drawn macro gives the routes' wire loads."""
     folder = Path(folder)
-    wires = circuit.wire_lines(["ibias", "rfp", "rfn", "xp", "xn", "ifp", "ifn"])
+    wires = circuit.wire_lines(["ibias", "rfp", "rfn", "xp", "xn", "ifp", "ifn"], netlist)
     deck = spice.write_deck(TEMPLATE, folder, {"gate_swing": gate_swing, "noise_wires": wires})
     solvers(spice.run(deck))
     band(folder / "noise_band.raw")
@@ -166,7 +167,8 @@ def run(folder, gate_swing=GATE_SWING):
 
 def main():
     try:
-        values = run(spice.environment()["SIGNOFF_DIR"])
+        environment = spice.environment()
+        values = run(environment["SIGNOFF_DIR"], Path(environment["SIGNOFF_NETLIST"]).read_text())
     except MeasurementError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

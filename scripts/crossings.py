@@ -43,12 +43,14 @@ BLOCK_BENCHES = [
 # the model's polynomial against the transistors, once at typical
 TWO_TONE = ("two_tone", "benches/two_tone.sp", "python3 -m makring.bench two_tone")
 
-# run folder, benches, corners; ss_cold of sign-off is the slow, cold, low-supply crossing
+# run folder, benches, corners, mismatch seeds; ss_cold of sign-off is the slow, cold, low-supply crossing
 RUNS = [
     ("blocks", ["lo_block", "ring_block", "if_block", "stability", "startup", "compress"],
-     ["ss_cold", "ff_hot_1v08_wcs", "ss_cold_1v32_bcs", "ff_hot_1v32_wcs", "sf_27", "fs_27"]),
-    ("powerdown", ["powerdown"], ["ff_hot_1v08"]),
-    ("wakeup", ["wakeup"], ["ff_hot_1v08_wcs"]),
+     ["ss_cold", "ff_hot_1v08_wcs", "ss_cold_1v32_bcs", "ff_hot_1v32_wcs", "sf_27", "fs_27",
+      "ff_cold_1v08_wcs", "ff_cold_1v32_wcs", "ss_cold_1v08_bcs", "ss_hot_1v08_bcs", "ss_hot_1v32_bcs"], 0),
+    ("powerdown", ["powerdown"], ["ff_hot_1v08"], 0),
+    ("wakeup", ["wakeup"], ["ff_hot_1v08_wcs"], 0),
+    ("stability_seeds", ["stability"], ["ff_cold_1v32_wcs"], 10),
 ]
 
 
@@ -74,14 +76,14 @@ def write_config():
 
 
 def commands():
-    for folder, benches, corners in RUNS:
+    for folder, benches, corners, samples in RUNS:
         yield (f"signoff sim {FOLDER}/crossings.toml {' '.join(benches)} --corner {','.join(corners)} "
-               f"--schematic --samples 0 -j 6 --out {FOLDER}/{folder}")
+               f"--schematic --samples {samples} -j 6 --out {FOLDER}/{folder}")
 
 
 def run_all():
     """Runs every crossing; a missed row is recorded, not fatal, but a command that fails to run is."""
-    for (folder, _, _), command in zip(RUNS, commands()):
+    for (folder, _, _, _), command in zip(RUNS, commands()):
         print(command, flush=True)
         result = subprocess.run(shlex.split(command), capture_output=True, text=True)
         (FOLDER / f"{folder}.log").write_text(result.stdout + result.stderr)
@@ -102,7 +104,7 @@ def write_report():
     out += ["   * - ss_cold", "     - ss", "     - 1.08", "     - -40", "     - wcs"]
     for name, process, vdd, temp, passives in CORNERS:
         out += [f"   * - {name}", f"     - {process}", f"     - {vdd}", f"     - {temp}", f"     - {passives or 'typ'}"]
-    for (folder, benches, corners), command in zip(RUNS, commands()):
+    for (folder, benches, corners, samples), command in zip(RUNS, commands()):
         log = FOLDER / f"{folder}.log"
         if not log.exists():
             raise SystemExit(f"{log} is missing: run make crossings first")
@@ -114,15 +116,18 @@ def write_report():
             out += ["Rows of the specification and the project, as printed by that command:", ""]
             out += [f"- ``{row}``: {state}, {detail}" for row, state, detail in verdicts]
             out.append("")
+        # a mismatch run has the corner without mismatch and one folder per seed
+        columns = [corner + suffix for corner in corners
+                   for suffix in [""] + [f"_sample_{seed}" for seed in range(1, samples + 1)]]
         for bench in benches:
-            values = {corner: figures(FOLDER / folder / "spec" / bench / corner) for corner in corners}
+            values = {column: figures(FOLDER / folder / "spec" / bench / column) for column in columns}
             names = sorted(set().union(*values.values()))
             out += [f"``{bench}`` bench:", "", ".. list-table::", "   :header-rows: 1", "",
-                    "   * - Figure"] + [f"     - {corner}" for corner in corners]
+                    "   * - Figure"] + [f"     - {column}" for column in columns]
             for name in names:
                 out.append(f"   * - {name}")
-                out += [f"     - {values[corner][name]:.4g}" if name in values[corner] else "     - no value"
-                        for corner in corners]
+                out += [f"     - {values[column][name]:.4g}" if name in values[column] else "     - no value"
+                        for column in columns]
             out.append("")
     REPORT.write_text("\n".join(out) + "\n")
 

@@ -14,11 +14,7 @@ def chain_vectors(gain_db, rate=bench.F_IF, stop=300e-9, points=60001):
         "time": time,
         "if_diff": peak * np.sin(2 * np.pi * rate * time) + 0.01 * np.sin(2 * np.pi * bench.F_LO * time),
         "supply_current": np.full_like(time, 2e-3),
-        "i_lo_buffer": np.full_like(time, 0.7e-3),
-        "i_mixer_core": np.full_like(time, 0.8e-3),
-        "i_if_amp": np.full_like(time, 0.5e-3),
         "i_makring_seq": np.full_like(time, 1e-6),
-        "tail_margin": np.full_like(time, 0.12),
     }
 
 
@@ -28,7 +24,7 @@ def test_chain_figures(tmp_path):
     assert figures["gain_db"] == pytest.approx(10.0, abs=0.02)
     assert figures["if_mhz"] == pytest.approx(30.0, abs=0.01)
     assert figures["power_mw"] == pytest.approx(2.4, rel=1e-6)
-    assert figures["tail_vds_margin_mv"] == pytest.approx(120, rel=1e-6)
+    assert figures["makring_seq_ua"] == pytest.approx(1.0, rel=1e-6)
 
 
 @pytest.mark.parametrize("rate_mhz", [29.5, 30.5])
@@ -102,11 +98,12 @@ def test_compression_steps(tmp_path):
     gate_diff = (available_peak * np.sin(2 * np.pi * bench.F_IF * time)
                  + 0.01 * available_peak * np.sin(2 * np.pi * (bench.F_LO + bench.F_RF) * time))
     write_raw(tmp_path / "compress.raw", {"time": time, "if_diff": if_diff, "gate_diff": gate_diff,
-                                          "rf_amplitude": amplitude})
+                                          "rf_amplitude": amplitude, "tail_margin": np.full_like(time, 0.12)})
     figures = bench.compress(tmp_path, 1.2)
     assert figures["ip1db_dbm"] == pytest.approx(-12.0, abs=0.3)
     assert figures["hf_product_dbc"] == pytest.approx(-40.0, abs=0.1)
     assert figures["if_offset_mv"] == pytest.approx(-12.0, abs=0.01)
+    assert figures["tail_vds_margin_mv"] == pytest.approx(120.0)
 
 
 def startup_vectors(input_tau, cm_tau, stop=150e-9, points=150001):

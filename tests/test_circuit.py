@@ -52,3 +52,56 @@ def test_a_hold_plate_on_another_net_fails(project):
     (project / "if_amp.spice").write_text(AMPLIFIER.replace("XCH2 XN XP", "XCH2 XN GP"))
     with pytest.raises(MeasurementError, match="XCH2"):
         circuit.hold_plates("xp", "xn")
+
+
+MACRO = """.subckt makring_analog LOP IFP VDD VSS
+Xbuffer LOP DP VDD VSS lo_buffer
+Xif DP IFP VDD VSS if_amp
+.ends makring_analog
+"""
+
+EXTRACTED = """* flat extractions
+.subckt lo_buffer LOP DP VDD VSS
+X0 DP LOP VSS VSS sg13_lv_nmos w=1u l=0.13u
+Cw0 DP VSS 2e-15
+Cw1 DP xinner 1e-15
+.ends
+.subckt if_amp XP IFP VDD VSS
+Cw0 XP VSS 3e-15
+.ends
+.subckt makring_analog LOP IFP VDD VSS
+Cw0 dp VSS 2e-15
+Cw1 dp xbuffer_xinner 1e-15
+Cw2 dp VSS 3e-15
+Cw3 dp VDD 4.5e-15
+Cw4 IFP VSS 1e-15
+.ends
+"""
+
+
+def test_route_load_is_the_macro_less_its_blocks(project):
+    (project / "makring_analog.spice").write_text(MACRO)
+    (project / "makring.spice").write_text(TOP)
+    routes = circuit.route_loads(EXTRACTED)
+    assert routes["dp"] == pytest.approx(4.5e-15)
+    assert routes["ifp"] == pytest.approx(1e-15)
+    lines = circuit.wire_lines(["ifp", "dp"], EXTRACTED).splitlines()
+    assert lines == ["Cwire_ifp ifp 0 30f", "Croute_ifp ifp 0 1e-15", "Croute_dp dp 0 4.5e-15"]
+
+
+def test_a_macro_with_less_capacitance_than_its_blocks_fails(project):
+    (project / "makring_analog.spice").write_text(MACRO)
+    with pytest.raises(MeasurementError, match="dp"):
+        circuit.route_loads(EXTRACTED.replace("Cw3 dp VDD 4.5e-15", "Cw3 dp VDD -1.5e-15"))
+
+
+def test_a_macro_missing_from_the_netlist_fails(project):
+    (project / "makring_analog.spice").write_text(MACRO)
+    with pytest.raises(MeasurementError, match="makring_analog"):
+        circuit.route_loads(EXTRACTED.split(".subckt makring_analog")[0])
+
+
+def test_a_garbled_capacitor_line_fails(project):
+    (project / "makring_analog.spice").write_text(MACRO)
+    with pytest.raises(MeasurementError, match="unreadable"):
+        circuit.route_loads(EXTRACTED.replace("Cw4 IFP VSS 1e-15", "Cw4 IFP VSS 1f5"))

@@ -44,13 +44,12 @@ Xcompress cp cn cifp cifn en low vdd if_copy
 
 .control
 set num_threads=1
-save v(ifp) v(ifn) v(xp) v(xn) v(hp) v(hn) v(xsmall.xif.xstage.gp) v(xsmall.xif.xstage.gn) i(vxp) i(vhp)
+save v(ifp) v(ifn) v(xp) v(xn) v(hp) v(hn) i(vxp) i(vhp)
 ac lin 1 30meg 30meg
 let if_gain = (v(ifp) - v(ifn)) / (v(xp) - v(xn))
-let gate_gain = (v(xsmall.xif.xstage.gp) - v(xsmall.xif.xstage.gn)) / (v(xp) - v(xn))
 let input_admittance = -i(vxp) / (v(xp) - v(xn))
 let hold_admittance = -i(vhp) / (v(hp) - v(hn))
-write ifamp_ac.raw if_gain gate_gain input_admittance hold_admittance
+write ifamp_ac.raw if_gain input_admittance hold_admittance
 save v(cp) v(cn) v(cifp) v(cifn) v(step)
 tran 50p 800n 0 100p
 let x_diff = v(cp) - v(cn)

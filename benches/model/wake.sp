@@ -33,6 +33,7 @@ Cloadp ifp 0 0.5p
 Cloadn ifn 0 0.5p
 
 Xtop rfp rfn lop lon ifp ifn ibias en fast boost vdd 0 makring_analog
+Xpins rfp rfn lop lon ifp ifn ibias 0 makring_pins
 
 .control
 set num_threads=1
