@@ -127,14 +127,17 @@ proc draw_makring_analog {} {
     select clear
 
     # OUTLINE
-    # Supply straps, then the control columns, right of the core. The left edge mirrors the right
-    # one about the axis, so the RF routes are equal.
+    # Supply straps, then the control columns, right of the core. The left edge is if_amp's, so
+    # RFN runs 32 um further than RFP, which adds about 2 fF to its 40 fF of pad wiring.
     set vss_strap 83.5
     set vdd_strap 87.0
     set strap_width 3.0
     set columns [dict create FAST 90.0 BOOST 91.0 EN 92.0 IBIAS 93.0]
     set right 94.5
-    set left [expr {2 * $axis - $right}]
+    load if_amp
+    select top cell
+    set left [expr {[lindex [box values] 0] + [lindex $macro::offsets(if_amp) 0]}]
+    load makring_analog
 
     # DP AND DN
     foreach net {DP DN} {

@@ -79,6 +79,22 @@ def route_loads(netlist_text, macro="makring_analog"):
     return routes
 
 
+def inner_net(netlist_text, cell, path):
+    """The name under which a deck reaches a net inside a cell: the dotted path of the schematic
+    (xif.xstage.cm), or the flat name that an extraction gives it (xif_xstage_cm)."""
+    cells = subcircuits(netlist_text)
+    if cell not in cells:
+        raise MeasurementError(f"the netlist has no subcircuit {cell}")
+    body = cells[cell][1]
+    flat = path.replace(".", "_").lower()
+    if any(flat in (field.lower() for field in fields[1:]) for fields in body):
+        return flat
+    instance = path.split(".")[0].lower()
+    if any(fields[0].lower() == instance for fields in body):
+        return path
+    raise MeasurementError(f"{cell} has neither a net {flat} nor an instance {instance}")
+
+
 def wire_lines(nets, netlist_text=None):
     """The wire loads on these nets, as deck lines to ground: the top level's estimate where it has
     one, and the route of the drawn macro from its extraction where the netlist holds it."""

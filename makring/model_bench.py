@@ -29,6 +29,10 @@ COUPLING_EXTRA = 0.01             # of C_c, taken as its typical 270 fF at every
 COUPLING_PLATE = 270e-15
 LATE = 1e-12
 
+# bias nodes of the wake run, inside the macro
+WAKE_NODES = {"vb": "xcore.vb", "cm": "xif.xstage.cm", "pbias": "xif.xstage.pbias", "ctrl": "xif.ctrl",
+              "ngate": "xif.ngate", "gp": "xif.xstage.gp", "gn": "xif.xstage.gn"}
+
 DECK_VALUES = {
     "fall_ns": f"{(ENABLE_AT + RELEASE_TO_FAST) * 1e9:.3f}",
     "fall_end_ns": f"{(ENABLE_AT + RELEASE_TO_FAST) * 1e9 + 0.1:.3f}",
@@ -73,6 +77,7 @@ def circuit_values(netlist):
         "amplifier_wires": circuit.wire_lines(["ibias", "xp", "xn", "ifp", "ifn"], netlist),
         "hold_plates": circuit.hold_plates("xp", "xn"),
         "hold_alone": circuit.hold_plates("hp", "hn"),
+        **{name: circuit.inner_net(netlist, "makring_analog", path) for name, path in WAKE_NODES.items()},
     }
 
 

@@ -105,3 +105,16 @@ def test_a_garbled_capacitor_line_fails(project):
     (project / "makring_analog.spice").write_text(MACRO)
     with pytest.raises(MeasurementError, match="unreadable"):
         circuit.route_loads(EXTRACTED.replace("Cw4 IFP VSS 1e-15", "Cw4 IFP VSS 1f5"))
+
+
+SCHEMATIC_MACRO = """.subckt makring_analog LOP IFP VDD VSS
+Xif DP IFP VDD VSS if_amp
+.ends
+"""
+
+
+def test_inner_net_is_flat_in_an_extraction_and_dotted_in_a_schematic():
+    assert circuit.inner_net(EXTRACTED, "makring_analog", "xbuffer.xinner") == "xbuffer_xinner"
+    assert circuit.inner_net(SCHEMATIC_MACRO, "makring_analog", "xif.xstage.cm") == "xif.xstage.cm"
+    with pytest.raises(MeasurementError, match="xcore"):
+        circuit.inner_net(SCHEMATIC_MACRO, "makring_analog", "xcore.vb")

@@ -2,7 +2,6 @@ Makring model block run: LO at the RF terminations for one small imbalance at a 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include @perturbed@
-.option method=gear reltol=1e-4
 
 Vdd vdd 0 {vdd}
 Xtie_en en vdd 0 sg13g2_tiehi

@@ -36,7 +36,13 @@ Vgn gn gn_bias dc {-gate_swing}
 
 * RING AND IF AMPLIFIER
 Xquad rfp rfn xp xn gp gn 0 quad
-Xif xp xn ifp ifn ibias en low low vdd_if 0 if_amp
+* The IF amplifier is its schematic's two halves, so that the estimate can name each device's
+* noise; its extraction renumbers them.
+.subckt amplifier_halves xp xn ifp ifn nbias en fast boost vdd vss
+Xstage xp xn ifp ifn ctrl ngate enb nbias en fast boost vdd vss if_stage
+Xcmfb ifp ifn ctrl ngate en enb vdd vss if_cmfb
+.ends
+Xif xp xn ifp ifn ibias en low low vdd_if 0 amplifier_halves
 
 * LOAD
 Rload ifp ifn 5k

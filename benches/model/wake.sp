@@ -18,6 +18,7 @@ Rrfn rfn_source rfn 50
 
 * ENABLE AT 10 NS
 * FAST and BOOST fall at @fall_ns@ ns, the sequencer's longest window (release just after a CLK edge).
+* The bias nodes are named as the macro's netlist names them, flat once it is extracted.
 Ven en_source 0 pwl(0 0 10n 0 10.1n {vdd})
 Ren en_source en_in 50
 Xen_buffer en en_in vdd 0 sg13g2_buf_1
@@ -37,17 +38,17 @@ Xpins rfp rfn lop lon ifp ifn ibias 0 makring_pins
 
 .control
 set num_threads=1
-save v(ifp) v(ifn) v(fast) v(xtop.xcore.vb) v(xtop.xif.xstage.cm) v(xtop.xif.xstage.pbias)
-+ v(xtop.xif.ctrl) v(xtop.xif.ngate) v(xtop.xif.xstage.gp) v(xtop.xif.xstage.gn)
+save v(ifp) v(ifn) v(fast) v(xtop.@vb@) v(xtop.@cm@) v(xtop.@pbias@)
++ v(xtop.@ctrl@) v(xtop.@ngate@) v(xtop.@gp@) v(xtop.@gn@)
 tran 10p @stop_ns@n 0 20p
 let if_diff = v(ifp) - v(ifn)
 let fast_level = v(fast)
-let node_vb = v(xtop.xcore.vb)
-let node_cm = v(xtop.xif.xstage.cm)
-let node_pbias = v(xtop.xif.xstage.pbias)
-let node_ctrl = v(xtop.xif.ctrl)
-let node_ngate = v(xtop.xif.ngate)
-let node_gates = (v(xtop.xif.xstage.gp) + v(xtop.xif.xstage.gn)) / 2
+let node_vb = v(xtop.@vb@)
+let node_cm = v(xtop.@cm@)
+let node_pbias = v(xtop.@pbias@)
+let node_ctrl = v(xtop.@ctrl@)
+let node_ngate = v(xtop.@ngate@)
+let node_gates = (v(xtop.@gp@) + v(xtop.@gn@)) / 2
 write wake.raw if_diff fast_level node_vb node_cm node_pbias node_ctrl node_ngate node_gates
 .endc
 .end
