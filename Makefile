@@ -101,7 +101,7 @@ check: all
 	@cat signoff/pending
 	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
 
-signoff-%:
+$(SIGNOFF_RUNS): signoff-%:
 	@mkdir -p build/logs
 	@start=$$(date +%s); signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1; status=$$?; \
 		echo "== signoff run signoff/$*.toml ($$(( $$(date +%s) - start )) s, exit $$status)"; \
@@ -111,10 +111,11 @@ signoff-%:
 datasheet: plots
 	$(PYTHON) scripts/datasheet.py
 
-# datasheet plots from the raw files of the last whole sign-off run, and the drawn core
+# datasheet plots from the raw files of the last whole sign-off run, and the drawn core and macro
 plots: venv layout
 	$(PYTHON) scripts/plots.py
 	$(PYTHON) layout/plot.py build/layout/mixer_core.gds doc/layout.png
+	$(PYTHON) layout/plot.py build/layout/makring_analog.gds doc/layout_macro.png
 
 # the benches that simulate the drawn core, on its schematic, for the README's side-by-side table
 schematic-figures: all

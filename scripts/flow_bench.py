@@ -61,10 +61,18 @@ def parse_corner_report(text):
     return slacks["max"], slacks["min"]
 
 
-def run_flow(work, log):
-    environment = dict(os.environ)
+def flow_environment():
+    """The environment of the flow's make. A make that started sign-off hands its job server and
+    flags down, under which the flow's own make ran its steps out of order, so they are dropped."""
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     environment.setdefault("FLOW_HOME", "/opt/orfs/flow")
     environment.setdefault("PDK_ROOT", "/opt/pdk")
+    return environment
+
+
+def run_flow(work, log):
+    environment = flow_environment()
     command = [
         "make", "-f", str(Path(environment["FLOW_HOME"]) / "Makefile"),
         f"DESIGN_CONFIG={FLOW_CONFIG}",

@@ -17,7 +17,8 @@ from results_table import required_figures  # noqa: E402
 
 RUNS = Path("build/signoff/makring/spec")
 CROSSING_RUNS = Path("build/crossings/blocks/spec")
-CROSSINGS = ("ff_hot_1v08_wcs", "ss_cold_1v32_bcs", "ff_hot_1v32_wcs", "sf_27", "fs_27")
+CROSSINGS = ("ff_hot_1v08_wcs", "ss_cold_1v32_bcs", "ff_hot_1v32_wcs", "sf_27", "fs_27", "ff_cold_1v08_wcs",
+             "ff_cold_1v32_wcs", "ss_cold_1v08_bcs", "ss_hot_1v08_bcs", "ss_hot_1v32_bcs")
 OUT = Path("doc")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = dict(zip(CORNERS, ("tab:blue", "tab:orange", "tab:green")))
@@ -41,13 +42,12 @@ def wakeup_plot():
     for corner in CORNERS:
         predicted = required_figures(RUNS / "model" / corner)["wakeup_ns"]
         axis.axvline(predicted, color=colours[corner], linestyle=":", linewidth=1)
-        data = rawfile.read(RUNS / "wakeup" / corner / "wakeup.raw")
-        time = data["time"]
-        for copy, style in (("after_edge", "-"), ("before_edge", "--")):
-            release = bench.falling_edge(time, bench.vector(data, f"pd_{copy}"), 0.5)
-            ends, gains = bench.gain_track(time, bench.vector(data, f"if_{copy}"), release, time[-1])
-            axis.plot((ends - release) * 1e9, gains, style, color=colours[corner],
-                      label=f"{corner}, {copy.replace('_', ' ')}")
+        for folder, phase, style in ((corner, "after edge", "-"), (f"{corner}_early_1", "before edge", "--")):
+            data = rawfile.read(RUNS / "wakeup" / folder / "wakeup.raw")
+            time = data["time"]
+            release = bench.falling_edge(time, bench.vector(data, "pd_level"), 0.5)
+            ends, gains = bench.gain_track(time, bench.vector(data, "if_woken"), release, time[-1])
+            axis.plot((ends - release) * 1e9, gains, style, color=colours[corner], label=f"{corner}, {phase}")
     axis.set_ylim(-10, 16)
     finish(figure, axis, 200, "time after PD release (ns)",
            "Wake-up: released after a CLK edge (IBIAS on), before one (IBIAS on at release);\n"
@@ -70,12 +70,12 @@ def compression_plot():
         axis.plot(power, values["gain_db"] + compression, "-", color=COLOURS[corner], label=f"{corner}, model")
     axis.set_ylim(4, 15)
     finish(figure, axis, -14, "available RF power (dBm)",
-           "Compress bench, extracted core (points); model polynomial (lines)",
+           "Compress bench, extracted macro (points); model polynomial (lines)",
            "compression.png")
 
 
 def corners_plot():
-    """Conversion gain and P1dB over the sign-off corners (extracted core) and the crossings
+    """Conversion gain and P1dB over the sign-off corners (extracted macro) and the crossings
     (schematic), from the compress bench."""
     figure, (gain_axis, p1db_axis) = plt.subplots(1, 2, figsize=(7.5, 3.4))
     names, gains, points, colours = [], [], [], []
@@ -98,7 +98,7 @@ def corners_plot():
     for axis in (gain_axis, p1db_axis):
         axis.set_xticks(positions, names, rotation=60, ha="right", fontsize=7)
         axis.grid(alpha=0.3, axis="y")
-    figure.suptitle("Compress bench: sign-off corners, extracted core (blue); crossings, schematic (grey)",
+    figure.suptitle("Compress bench: sign-off corners, extracted macro (blue); crossings, schematic (grey)",
                     fontsize=9)
     figure.tight_layout()
     figure.savefig(OUT / "corners.png", dpi=90)

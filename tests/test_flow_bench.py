@@ -75,3 +75,12 @@ def test_negative_slack_is_kept():
 def test_missing_or_garbled_slack_fails(text):
     with pytest.raises(flow_bench.FlowError):
         flow_bench.parse_corner_report(text)
+
+
+def test_flow_make_gets_no_job_server_from_an_outer_make(monkeypatch):
+    monkeypatch.setenv("MAKEFLAGS", " -j5 --jobserver-auth=3,4")
+    monkeypatch.setenv("MAKELEVEL", "2")
+    monkeypatch.setenv("PDK_ROOT", "/somewhere")
+    environment = flow_bench.flow_environment()
+    assert "MAKEFLAGS" not in environment and "MAKELEVEL" not in environment
+    assert environment["PDK_ROOT"] == "/somewhere"
