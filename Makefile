@@ -119,7 +119,7 @@ plots: venv layout
 
 # the benches that simulate the drawn core, on its schematic, for the README's side-by-side table
 schematic-figures: all
-	signoff sim signoff/makring.toml chain compress leakage wakeup powerdown startup --schematic -j 6 \
+	signoff sim signoff/makring.toml chain compress compress_mismatch leakage wakeup powerdown startup --schematic -j 6 \
 		--out build/schematic
 
 # one-block testbenches at one corner, outside sign-off: make blocks CORNER=ss_cold

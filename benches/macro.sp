@@ -30,7 +30,7 @@ Xpins rfp rfn lop lon ifp ifn ibias 0 makring_pins
 
 .control
 save v(ifp) v(ifn) vdd#branch
-tran 10p 200n 0 20p
+tran 10p 150n 0 20p
 let if_diff = v(ifp) - v(ifn)
 let supply_current = -vdd#branch
 write macro.raw if_diff supply_current

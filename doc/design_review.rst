@@ -7,10 +7,10 @@ circuits were drawn. A second reading of the plan and the specification gave
 R12 to R14, which concern the wake-up testbench. An independent reading of
 the IF amplifier's PMOS bleeds, an addition to the plan, gave R15 and R16.
 The table gives each failing case, its severity, the fix, and the testbench
-or test that covers it with its present result. Figures are from
-``signoff run -j 6 signoff/makring.toml`` of 2026-12-25, with the drawn
-mixer_core extracted in every bench that holds it (the stability bench holds
-only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
+or test that covers it with its present result. Figures are from ``make
+check`` of 2026-12-25, with the drawn macro (lo_buffer, mixer_core and if_amp)
+extracted in every bench that holds it (the stability bench holds only
+schematic blocks), given as tt / ss_cold / ff_hot unless stated.
 
 .. list-table::
    :header-rows: 1
@@ -29,21 +29,22 @@ only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
      - C_h of 3 pF differential across XP/XN in if_amp (two cmim plates in
        antiparallel), pole near 210 MHz.
      - ``input_p1db`` at every corner and the own row
-       ``hold_capacitor_products`` (compress bench). Met: products -32.2 / -34.7 / -30.8 dBc (limit -20 dBc); P1dB -10.4 / -11.3 / -9.2 dBm.
+       ``hold_capacitor_products`` (compress bench). Met: products -31.3 / -33.1 / -30.1 dBc (limit -20 dBc); P1dB -10.1 / -11.1 / -9.0 dBm.
    * - R2
      - At ss_cold a fixed 0.7 V on the IF pair's gates leaves the tail in
        triode, costing gain and P1dB.
      - serious
      - Gate common mode from a replica of one pair finger at the pair's
        current density, stacked on an rppd drop for the tail's V_DS.
-     - ``tail_saturation`` (chain bench prints V_DS less V_dsat from the tail
-       device's operating point). Met: 109 / 85 / 113 mV of V_DS above V_dsat.
+     - ``tail_saturation`` (compress bench: V_DS at the drawn tail less V_dsat
+       of a testbench copy of the tail at the same gate voltage). Met: 109 /
+       86 / 113 mV of V_DS above V_dsat.
    * - R3
      - At ff_hot, rhigh loads fall to 0.65 of nominal and gm drops hot, so the
        chain gives 4.3 to 5.2 dB.
      - serious
      - rppd loads and R_if, 12 dB or more at tt.
-     - ``conversion_gain`` at every corner. Met: 12.71 / 13.41 / 11.99 dB.
+     - ``conversion_gain`` at every corner. Met: 12.52 / 13.32 / 11.87 dB.
    * - R4
      - In power-down at ff_hot, a boost leg keyed by FAST, the antiphase pair
        fighting clamped stages, or a clamped first stage draw tens of uA.
@@ -51,7 +52,7 @@ only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
      - BOOST is FAST and not PD. Every LO buffer stage and the antiphase
        latch are cut by EN header and footer switches. lo_final's only supply
        path is a header, and clamps hold its outputs low.
-     - ``powerdown_current`` (ff_hot) and ``powerdown_current_tt``. Met: 0.94 uA at ff_hot, 0.40 uA at tt (sequencer cells included); 0.76 uA at ff, 85 C, 1.08 V (crossing run, schematic).
+     - ``powerdown_current`` (ff_hot) and ``powerdown_current_tt``. Met: 1.02 uA at ff_hot, 0.40 uA at tt (sequencer cells included).
    * - R5
      - With IBIAS on in power-down and every bias leg cut, the bias source
        drives its pin to an absurd voltage.
@@ -78,7 +79,7 @@ only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
      - moderate
      - Input pole dominant. The margin is set by the ratio of C_in to the
        output node's capacitance (about 30), see the note below.
-     - ``stability`` at every corner, with trip current and loop gain. Met: 83.3 / 84.5 / 84.4 degrees; trip 20.0 / 1.75 / 60.9 uA; loop gain 24.7 / 26.4 / 23.6 dB.
+     - ``stability`` at every corner, with trip current and loop gain. Met: 82.9 / 79.7 / 84.9 degrees; trip 39.9 / 3.49 / 121.8 uA; loop gain 24.7 / 26.4 / 23.6 dB.
    * - R8
      - One whole sign-off run was under-counted in CPU time, mostly through
        the sequencer's cells in every deck.
@@ -92,7 +93,7 @@ only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
      - moderate
      - Pre-charge of CM by a sixfold replica copy keyed by BOOST, and
        transmission gates across R_if keyed by FAST.
-     - wakeup bench prints FAST's fall and the settling after it. FAST falls 93.8 / 94.1 / 93.6 ns after a release just after a CLK edge; the gain is within 1 dB of final 31 / 27 / 23 ns later.
+     - wakeup bench prints FAST's fall and the settling after it. FAST falls 93.9 / 94.2 / 93.7 ns after a release just after a CLK edge; the gain is within 1 dB of final 31 / 31 / 27 ns later.
    * - R10
      - A coherent DFT reports exactly 30 MHz whatever the chain does.
      - moderate
@@ -104,7 +105,7 @@ only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
      - The first power budget split was wrong between taper and final stage.
      - moderate
      - Budget lines corrected.
-     - ``active_power`` and each block's current from the chain bench. Met: 1.68 / 1.23 / 2.13 mW; lo_buffer 354 uA, mixer_core 340 uA, if_amp 697 uA, sequencer 1.1 uA at tt.
+     - ``active_power`` and each block's current from the chain bench. Met: 1.72 / 1.33 / 2.18 mW, sequencer 1.1 uA at tt. Once the macro is drawn its blocks share one supply grid, so the chain no longer splits the current by block.
    * - R12
      - The wake-up bench took its final gain from the tail of a 300 ns run.
        With a 300 ns bias time constant the row would pass while the gain
@@ -114,16 +115,16 @@ only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
        static enables (tie cells), taken once consecutive IF periods agree
        within 0.05 dB. The settling time is the window end after which the
        gain stays within 1 dB of it.
-     - wakeup bench, ``final_gain_db``. Final gain 12.70 / 13.30 / 11.95 dB; wake-up 125 / 121 / 117 ns (limit 200 ns).
+     - wakeup bench, ``final_gain_db``. Final gain 12.50 / 13.23 / 11.76 dB; wake-up 125 / 125 / 121 ns (limit 200 ns).
    * - R13
      - Wake-up was run only with PD released just after a CLK edge, which
        gives the longest FAST window and hides incomplete charging.
      - moderate
-     - The wakeup bench releases one copy just after a CLK edge and another
-       just before one (outside the recovery window), and reports the larger
-       time.
+     - The wakeup bench releases PD just after a CLK edge, and with the row
+       parameter early = 1 just before one (outside the recovery window), in
+       two runs that go in parallel.
      - Own rows ``wakeup_release_after_edge`` and
-       ``wakeup_release_before_edge``. Met: after an edge 125 / 121 / 117 ns, before an edge 96 / 92 / 88 ns; the row reports the larger.
+       ``wakeup_release_before_edge``. Met: after an edge 125 / 125 / 121 ns, before an edge 96 / 92 / 88 ns.
    * - R14
      - Wake-up was never tried from the power-down state that meets 2 uA,
        with IBIAS off. A radio that restores IBIAS at release must charge
@@ -144,11 +145,10 @@ only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
        VDD below VDD, and trims 160 uA of each side's bleed. Loop gain 13 to
        15 dB.
      - Crossing run of the compress bench at that corner (schematic,
-       doc/crossings.rst): P1dB -11.6 dBm, gain 11.6 dB. Own rows
-       ``cmfb_stability`` (67.8 / 65.6 / 69.9 degrees; 63.5 degrees at the
-       worst crossing, ss, -40 C, 1.32 V, bcs) and ``cmfb_startup`` (68 / 67
-       / 69 ns to within 10 mV of the final output common mode). Planted
-       fault ``cmfb_bypass_dropped`` must fail ``cmfb_stability``.
+       doc/crossings.rst). Own rows ``cmfb_stability`` (75.2 / 73.4 / 76.3
+       degrees; the crossings are under R17) and ``cmfb_startup`` (69 / 71 /
+       70 ns to within 10 mV of the final output common mode). Planted fault
+       ``cmfb_bypass_dropped`` must fail ``cmfb_stability``.
    * - R16
      - At ss_cold the bleed-to-tail ratio rests on two 1 um² devices, so
        mismatch moves the load drop by 55 to 85 mV sigma. Over ten seeds
@@ -157,10 +157,107 @@ only schematic blocks), given as tt / ss_cold / ff_hot unless stated.
      - As R15. The loop holds the drop to VREF, whose divider and input
        pair match far better than the ratio of two currents.
      - Own row ``input_p1db_mismatch`` (ten seeds at ss_cold, extracted
-       core): -11.1 to -11.6 dBm. The IF output's differential offset over
-       the same seeds is printed by the stretch row ``if_offset_compress``
-       (-9.9 to +35.6 mV, 16 mV sample sigma), and over the ten leakage seeds
-       at tt by ``if_offset_leakage`` (-8.7 to +32.7 mV).
+       macro, short sweep): -10.7 to -11.5 dBm. The IF output's differential
+       offset over the same seeds is printed by the stretch row
+       ``if_offset_compress`` (-13.7 to +26.1 mV, 13 mV sample sigma), and
+       over the ten leakage seeds at tt by ``if_offset_leakage`` (-12.5 to
+       +23.8 mV).
+
+Third round: the built mixer and the plan's next stages
+--------------------------------------------------------
+
+A reading of the built single mixer, with the stability bench run at four
+more corners, gave R17 and R18. A reading of the plan's sections on the drawn
+macro and the I/Q pair, with three small decks that were not kept, gave R19
+to R25; R19 to R22, R24 and R25 concern the I/Q pair, which is not built yet.
+Figures below are from ``make check`` of 2026-12-25 on the drawn macro
+(extracted, parallel fingers merged), tt / ss_cold / ff_hot unless stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - R17
+     - At ff, -40 C, 1.32 V with wcs passives, a crossing that the recorded
+       runs had left out, the IF common-mode loop had 60.5 degrees of phase
+       margin (crossover 158 MHz), and was never run with mismatch.
+     - serious
+     - The error amplifier runs at twice its current (160 uA tail, 80 uA
+       diodes), so the trimmed bleeds mirror CTRL 2:1 and CTRL's pole moves
+       well above the crossover. Loop gain and crossover are unchanged.
+     - Stability bench at that crossing (schematic, doc/crossings.rst):
+       69.1 degrees, and 66.6 to 73.5 degrees over ten fixed seeds (57.4 to
+       66.4 before the fix). ``cmfb_stability`` 75.2 / 73.4 / 76.3 degrees.
+       Every crossing of fast transistors with wcs passives and of slow ones
+       with bcs passives, at both temperatures and supplies, is now in
+       ``make crossings``.
+   * - R18
+     - The model-moving fault (XP wire load in pF) moved no figure of the
+       model, because the model's block decks typed the top level's wire
+       loads again, and it was caught only by the nine-minute model bench.
+     - serious
+     - The block decks take the top level's wire loads from
+       ip/makring.spice, the routes between the drawn blocks from the
+       macro's extraction and the hold plates from ip/if_amp.spice. The
+       fault is now ``input_coupling_unit`` (C_if sized 3.16 um for 31.6 um
+       in the schematic and the layout script), in signoff/if_amp.toml.
+     - Caught by ``if_gain`` of the extracted if_amp alone at every corner
+       (-7.8 / -6.2 / -9.8 dB against at least 6 dB, 7 s). The model
+       figures that it moves are in the README's fault table.
+   * - R19
+     - I/Q pair: adjacent 25 % pulses cross about 125 mV above VB at
+       ss_cold, so both rings conduct at every handover.
+     - serious
+     - NOR pulse stage with dead time (plan).
+     - Not built yet.
+   * - R20
+     - I/Q pair: the 25 % ring hands the IF pair about 2 dB more signal, so
+       P1dB falls near -14 dBm at ss_cold.
+     - serious
+     - Wider input range of the I/Q paths' if_amp (plan).
+     - Not built yet.
+   * - R21
+     - I/Q pair: no CMOS stage can divide 4.74 GHz at ss_cold.
+     - serious
+     - Current-mode divider clocked from the AC-coupled LO pins (plan).
+     - Not built yet.
+   * - R22
+     - CI time: three new drawn configurations and an I/Q configuration
+       would take CI to about 37 minutes.
+     - serious
+     - The model fault is on a short bench (R18). The wake-up phases run in
+       parallel, the mismatch seeds of P1dB on a short sweep, the model's
+       runs at the plain benches' tolerances, and the configurations side
+       by side. The I/Q part is not built yet.
+     - The clean-clone ``.ci/run`` time and each bench's time in the README.
+   * - R23
+     - Drawing the macro removes the wire-load line that the model fault
+       patched, and the model's IF amplifier run would stay on the
+       schematic while the chain simulates the extracted if_amp.
+     - serious
+     - The fault was replaced first (R18). lo_buffer, if_amp, mixer_core
+       and makring_analog have their layout keys in signoff/makring.toml,
+       so the model's block runs and the chain simulate the same
+       extractions.
+     - ``model_gain`` 0.005 / 0.012 / 0.023 dB on the extracted macro
+       (limit 0.5 dB).
+   * - R24
+     - I/Q pair: lo_buffer's input loads the divider until it stops at
+       ff_hot, and the divider's swing is too small for lo_buffer.
+     - serious
+     - lo_level with a high-impedance input (plan).
+     - Not built yet.
+   * - R25
+     - I/Q pair: with 50 % drive the two rings share charge through the RF
+       node, 3.2 dB a path.
+     - serious
+     - 25 % drive with dead time (plan).
+     - Not built yet.
 
 Notes
 -----

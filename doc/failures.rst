@@ -267,3 +267,96 @@ The first IF amplifier deck saved only the outputs before the AC analysis,
 so the gain and admittance expressions had no input vectors and ngspice
 failed them. The run was voided by the bench as it should be, and the deck
 now saves the input nodes too.
+
+IF common-mode loop: margin at ff, -40 C, 1.32 V, wcs
+----------------------------------------------------
+
+A crossing that had not been run (fast transistors, cold, high supply, wcs
+passives) gave the common-mode loop 60.5 degrees of phase margin, and 57.4 to
+66.4 degrees over ten seeds, below its 60 degree row on one seed. The loop
+gain there is the highest of any corner (16.7 dB), and the pole at CTRL, set by
+the error amplifier's 40 uA diodes against the gates of bleeds four times
+their size, sat close to the 158 MHz crossover. More sense bypass made it
+worse (59.0 degrees with 100 fF), because it raises the loop gain near the
+crossover. The error amplifier now runs at twice the current with twice the
+devices, so the bleeds mirror CTRL 2:1. The loop gain and crossover did not
+move and the margin there rose to 69.1 degrees, 66.6 to 73.5 over the seeds
+(stability bench, schematic). The power cost is 80 uA.
+
+Layout: drawn LO buffer lost its duty cycle at ss_cold
+------------------------------------------------------
+
+The first drawn lo_buffer passed its skew row, but at ss_cold the extracted
+cell swung DP from 0.17 V to 0.83 V only, with 44.7 % duty. A ten-seed run
+there spread DP's duty from 17 % to 75 %, against 35 % to 55 % for the
+schematic. The self-biased stage and the first taper stage run at their speed
+limit at ss_cold, so 2.7 fF and 3.4 fF of wiring on S1 and T1 took most of
+their swing, and the trip offsets then moved the edges. An earlier draft of
+the layout with 4.9 fF on those nets stalled outright. The first stage, the
+first taper stage and the latch now have twice their fingers. The redrawn
+cell gives 48.1 % duty at ss_cold and 44 % to 53 % over ten seeds, with 3.5 fF
+and 4.9 fF of wiring on S1 and T1 (lo_buffer bench, extracted cell).
+
+Extracted macro: four times slower than its schematic
+-----------------------------------------------------
+
+The start-up bench took 75 s on the extracted macro against 16 s on the
+schematic at tt. Magic writes every finger as a device of its own, so the
+IF amplifier's 61 tail fingers and 90 bleed fingers became 353 transistors
+where the schematic has 44. ``layout/merge_fingers.py`` writes each group
+of parallel fingers back as one device with ng set, after ``signoff extract``,
+and the models' configuration simulates those netlists (22 s for the same
+bench). The model's IF amplifier run gave the same 30 MHz output within
+0.05 dB and 0.1 degree. A merged device takes one draw of the kit's length
+mismatch, as a schematic device does, so the mismatch runs are slightly more
+pessimistic than with the fingers drawn apart.
+
+Testbenches: probes of nets inside the extracted blocks
+-------------------------------------------------------
+
+Once if_amp and the macro were extracted, sign-off rewrote the probes of a
+deck only where the extracted cell is instantiated at the deck's top level,
+where ``v(xtop.xif.xstage.gp)`` becomes ``v(xtop.xif_xstage_gp)``. The
+model's own decks are not rewritten, and their wake run stopped with
+"RHS v(xtop.xcore.vb) invalid". The model bench now names those nets as the
+netlist it is given holds them. The tail's saturation margin, read from the
+tail device's operating point, was lost because extraction renumbers the
+devices, and it now comes from a copy of the tail in the compress bench. The
+noise estimate names each device's contribution, so its run holds the IF
+amplifier's schematic halves.
+
+Layout: macro routes drawn at a stale box
+-----------------------------------------
+
+The first macro script read each block's port positions with ``findlabel``
+right after loading the block, which left the box where it was, so every
+route was drawn at the last pin and shorted RFP to RFN and IBIAS to the
+enables. A selection in the loaded cell before ``findlabel`` fixed it. The
+next run hit M2.b and M3.b at the 0.4 um via pads of the core's control pins,
+0.2 um apart, and the control lines touched the VSS strap, whose edge met the
+end of their Metal3 stubs. The pads are now 0.3 um inside 0.3 um lines and
+the stubs turn down 0.3 um short of the strap. The macro then had no DRC
+error and an LVS match.
+
+Layout: IF amplifier's first runs
+---------------------------------
+
+The first if_amp layout failed M1.d, M1.b and LVS (12 rppd against 8),
+because the reference divider's jumpers were listed from the axis outwards
+and collapsed. Via pads wider than their gate bars made M1.b notches, short
+single-stripe connections left Metal2 pads under the minimum area (M2.d),
+and three stack pads stood too close to a track (M2.b). Resistor segments
+0.8 um apart failed EXTB.b and are now 0.85 um apart. ngspice printed no AC
+measures in batch mode with an ``.op`` line in the deck, and a measure on a
+one-point sweep failed, so the amplifier's bench sweeps three points and has
+no ``.op``.
+
+make check: sign-off runs skipped
+---------------------------------
+
+The first ``make check`` that ran the configurations side by side printed
+"Nothing to be done" for each of them and exited 0, because make does not
+search pattern rules for phony targets. The runs are now a static pattern
+rule, and each prints its time and exit status. The next run failed the flow
+bench, whose OpenROAD flow inherited the outer make's job server and ran its
+steps out of order. The flow bench now drops the outer make's flags.

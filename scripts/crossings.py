@@ -54,6 +54,9 @@ RUNS = [
 ]
 
 
+TITLES = {"blocks": "Block testbenches", "stability_seeds": "Stability over ten mismatch seeds"}
+
+
 def write_config():
     lines = []
     for line in CONFIG.read_text().splitlines():
@@ -108,7 +111,8 @@ def write_report():
         log = FOLDER / f"{folder}.log"
         if not log.exists():
             raise SystemExit(f"{log} is missing: run make crossings first")
-        out += ["", folder.capitalize() if folder != "blocks" else "Block testbenches", "-" * 20, "",
+        title = TITLES.get(folder, folder.capitalize())
+        out += ["", title, "-" * len(title), "",
                 "Command::", "", f"   {command}", ""]
         verdicts = [VERDICT.match(line) for line in log.read_text().splitlines()]
         verdicts = [match.groups() for match in verdicts if match]

@@ -51,23 +51,24 @@ def electrical():
         rows.append([parameter, number(low, digits), number(typical, digits), number(high, digits),
                      limit, unit, source, f"[{len(note)}]_"])
 
-    add("Conversion gain", "dB", over_corners("chain", "gain_db"), ">= 6", "extracted core",
+    add("Conversion gain", "dB", over_corners("chain", "gain_db"), ">= 6", "extracted macro",
         "RF -40 dBm available, LO 0 dBm available, IF load 5 kohm differential and 0.5 pF per side, "
         "sequencer as the kit's cells. Chain bench, corners tt (typ), ss_cold and ff_hot.")
-    points = seeds("compress", "ss_cold", "ip1db_dbm")
+    points = seeds("compress_mismatch", "ss_cold", "ip1db_dbm")
     low, typical, high = over_corners("compress", "ip1db_dbm")
-    add("Input 1 dB compression", "dBm", (min(low, min(points)), typical, high), ">= -14", "extracted core",
-        "Available RF power at 1 dB gain drop, RF stepped from -40 to -6 dBm. Compress bench, the three "
-        f"corners and ten fixed mismatch seeds at ss_cold ({min(points):.2f} to {max(points):.2f} dBm).")
+    add("Input 1 dB compression", "dBm", (min(low, min(points)), typical, high), ">= -14", "extracted macro",
+        "Available RF power at 1 dB gain drop, RF stepped from -40 to -6 dBm. Compress bench at the three "
+        f"corners, and the compress_mismatch bench over ten fixed mismatch seeds at ss_cold "
+        f"({min(points):.2f} to {max(points):.2f} dBm).")
     tone = figures(TWO_TONE)
     add("Input IP3, model (stretch)", "dBm", over_corners("model", "iip3_dbm"), ">= 0", "model",
         "Two tones 1 MHz apart, from the third-order polynomial fitted to the IF amplifier's block run, "
         "the ring taken as linear. Model bench. A two-tone transistor run of the chain at tt (-25 dBm per "
-        f"tone, extracted core, two_tone bench) gave {tone.get('iip3_dbm', float('nan')):.2f} dBm "
+        f"tone, extracted macro, two_tone bench) gave {tone.get('iip3_dbm', float('nan')):.2f} dBm "
         f"against the model's {values('model', 'tt')['iip3_dbm']:.2f} dBm.")
     leakage = seeds("leakage", "tt", "lo_rf_db")
     add("LO leakage at RF, below LO", "dB", (min(leakage), statistics.median(leakage), max(leakage)),
-        ">= 35", "extracted core",
+        ">= 35", "extracted macro",
         "LO power into both 50 ohm RF terminations, RF source at zero, tt, ten fixed mismatch seeds: "
         "min is the worst seed, typ the median. Leakage bench.")
     model_tt = values("model", "tt")
@@ -76,17 +77,21 @@ def electrical():
         "The drawn core's own imbalance (ring run) plus the kit's mismatch of the switches' threshold and "
         "length, the final and first taper inverters' trip points and C_c, through sensitivities from the "
         "feedthrough run, tt. min is the expected worst of ten seeds, typ the median. Model bench.")
-    add("Wake-up time", "ns", over_corners("wakeup", "wakeup_ns"), "<= 200", "extracted core",
+    add("Wake-up time", "ns", over_corners("wakeup", "wakeup_ns"), "<= 200", "extracted macro",
         "PD release to gain within 1 dB of final, read at the end of a one-IF-period sliding window, "
         "release just after a CLK edge, IBIAS on throughout. Wakeup bench.")
+    early = [values("wakeup", f"{corner}_early_1")["wakeup_ns"] for corner in CORNERS]
+    add("Wake-up time, release before a CLK edge", "ns", (min(early), early[0], max(early)), "<= 200",
+        "extracted macro", "As above with PD released just before a CLK edge, the shortest FAST window, "
+        "and IBIAS off in power-down and switched on at release. Wakeup bench with early = 1.")
     add("Wake-up time, model", "ns", over_corners("model", "wakeup_ns"), "", "model",
         "FAST's fall at the third CLK edge, then the IF amplitude recovering with the bias nodes' "
         "step-weighted time constant, read as the wakeup bench reads it. Model bench.")
     chain = {corner: values("chain", corner)["power_mw"] for corner in CORNERS}
-    add("Active power", "mW", (chain["ss_cold"], chain["tt"], chain["ff_hot"]), "<= 4.8 at tt", "extracted core",
+    add("Active power", "mW", (chain["ss_cold"], chain["tt"], chain["ff_hot"]), "<= 4.8 at tt", "extracted macro",
         "Supply power while converting, the 10 uA bias current counted at VDD. Chain bench.")
     add("Power-down current", "uA", (None, values("powerdown", "tt")["idd_ua"], values("powerdown", "ff_hot")["idd_ua"]),
-        "<= 2 at ff_hot", "extracted core",
+        "<= 2 at ff_hot", "extracted macro",
         "PD high, IBIAS off, LO and CLK running, read from a transient. Powerdown bench at tt (typ) "
         "and ff_hot (max).")
     add("DSB noise figure at the IF, estimate", "dB", over_corners("model", "nf_dsb_db"), "", "model",
@@ -95,15 +100,15 @@ def electrical():
         "switches' time-varying noise. Model bench.")
     add("Model gain less transistor gain", "dB", over_corners("model", "gain_error_db"), "<= 0.5", "model",
         "Magnitude of the model's conversion gain less that of the model bench's own chain run at the same "
-        "corner (extracted core, enables held by tie cells). Model bench.", digits=2)
+        "corner (extracted macro, enables held by tie cells). Model bench.", digits=2)
     add("LO first stage phase margin", "deg", over_corners("stability", "phase_margin_deg"), ">= 60",
         "schematic", "Loop broken at the self-biased stage's input. Stability bench.")
     add("IF common-mode loop phase margin", "deg", over_corners("stability", "cmfb_phase_margin_deg"), ">= 60",
         "schematic", "Loop broken at the trimmed bleeds' gates. Stability bench.")
-    add("IF output common mode", "V", over_corners("startup", "output_cm_final_v"), "", "extracted core",
+    add("IF output common mode", "V", over_corners("startup", "output_cm_final_v"), "", "extracted macro",
         "After start-up, no RF. Startup bench.")
     add("Hold capacitor products at the IF pair", "dBc", over_corners("compress", "hf_product_dbc"), "<= -20",
-        "extracted core", "Larger of the 4.77 GHz and 4.71 GHz products at the pair's gates against the IF "
+        "extracted macro", "Larger of the 4.77 GHz and 4.71 GHz products at the pair's gates against the IF "
         "tone, -14 dBm RF. Compress bench.")
     return rows, note
 
@@ -165,8 +170,9 @@ conversion in voltage mode into a hold capacitor, and a resistively loaded diffe
 common-mode feedback lifts the IF into a 5 kohm load. A power-down pin and a clocked sequencer give a
 wake-up within 200 ns at every corner. Nothing is trimmed.
 
-Every figure below names its source: the extracted core (mixer_core drawn and extracted, the other
-blocks as schematics), the schematic, or the model built from block runs at the same corner. Typical
+Every figure below names its source: the extracted macro (makring_analog drawn with lo_buffer,
+mixer_core and if_amp, extracted with capacitance only), the schematic, or the model built from block
+runs at the same corner. Typical
 figures are at tt (27 C, 1.2 V). Min and max are over the corners tt, ss_cold (-40 C, 1.08 V, wcs
 passives) and ff_hot (85 C, 1.32 V, bcs passives), and over mismatch seeds where a footnote says so.
 
@@ -283,23 +289,30 @@ Curves
 
 .. figure:: compression.png
 
-   Conversion gain against available RF power. Points from the compress bench (extracted core), lines
+   Conversion gain against available RF power. Points from the compress bench (extracted macro), lines
    from the model's polynomial through the front end, at each corner.
 
 .. figure:: wakeup.png
 
-   Conversion gain against time after PD release, wakeup bench (extracted core). Dotted lines are the
-   model's wake-up time for a release just after a CLK edge.
+   Conversion gain against time after PD release, wakeup bench (extracted macro), released just after
+   a CLK edge (solid) and just before one (dashed). Dotted lines are the model's wake-up time for a
+   release just after a CLK edge.
 
 .. figure:: corners.png
 
-   Conversion gain and P1dB from the compress bench at the sign-off corners (extracted core) and at the
+   Conversion gain and P1dB from the compress bench at the sign-off corners (extracted macro) and at the
    crossings of the supply, temperature and process ranges (schematic).
 
 .. figure:: layout.png
 
    mixer_core as drawn (82.4 x 48.6 um): the quad in common centroid, lo_final and lo_coupling on the
    quad's axis, and the gate-bias replica with its decoupling capacitor beside the quad.
+
+.. figure:: layout_macro.png
+
+   makring_analog as drawn (120.3 x 182.3 um): lo_buffer at the top, mixer_core, and if_amp with its
+   four MIM plates at the bottom, all on one axis, with the supply straps and the control columns on
+   the right.
 
 Sequencer
 ---------

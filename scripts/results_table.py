@@ -4,10 +4,11 @@ Reads every "name = value" line that the decks (run.log), their measurement
 scripts (post.log) and the command benches (command.log) printed in
 build/signoff/makring/spec, and prints a Markdown
 table with one line a row of the specification and the project's own rows.
-A bench whose deck instantiates the core (makring, makring_analog or
-mixer_core) simulates the extracted core there. With the schematic run of
+A bench whose deck instantiates the macro (makring or makring_analog)
+simulates the extracted macro there. With the schematic run of
 `make schematic-figures` in build/schematic/spec, a second table sets its
-figures beside the extracted ones for those rows.
+figures beside the extracted ones for those rows. The last table gives each
+run folder's wall time, from its first file to its last.
 """
 
 import functools
@@ -18,7 +19,7 @@ from pathlib import Path
 
 RUNS = Path("build/signoff/makring/spec")
 SCHEMATIC_RUNS = Path("build/schematic/spec")
-CORE_USERS = re.compile(r"^[X+].*\b(makring|makring_analog|mixer_core)\s*$", re.IGNORECASE | re.MULTILINE)
+MACRO_USERS = re.compile(r"^[X+].*\b(makring|makring_analog)\s*$", re.IGNORECASE | re.MULTILINE)
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # ngspice lower-cases measure names; capitalised lines such as "Stack = 0 bytes." are its statistics
 LINE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)\b")
@@ -46,11 +47,16 @@ def required_figures(folder):
     return values
 
 
+def run_folder(corner, row):
+    """A run's folder name: the corner, then each parameter that the row sets (tt_early_1)."""
+    return "_".join([corner] + [f"{name}_{value:g}" for name, value in row.get("at", {}).items()])
+
+
 def corner_value(bench, name, corner, row, runs=RUNS):
     if "samples" in row:
         folders = sorted((runs / bench).glob(f"{corner}_sample_*"))
     else:
-        folders = [runs / bench / corner]
+        folders = [runs / bench / run_folder(corner, row)]
     found = [figures(folder).get(name) for folder in folders if folder.exists()]
     found = [value for value in found if value is not None]
     if not found:
@@ -70,14 +76,14 @@ def decks():
 
 # what the command benches simulate
 COMMAND_NETLISTS = {
-    "model": "model (block runs, extracted core in ring and chain)",
+    "model": "model (block runs on the extracted blocks and macro)",
     "logic": "RTL and synthesised gates, Icarus",
     "flow": "routed sequencer, OpenROAD",
 }
 
 
-def uses_core(deck):
-    return bool(CORE_USERS.search(deck.read_text()))
+def uses_macro(deck):
+    return bool(MACRO_USERS.search(deck.read_text()))
 
 
 def rows():
@@ -129,20 +135,20 @@ def model_table():
         lines.append(f"| {label} | {source} | {' | '.join(cell(value) for value in cells)} |")
 
     row("Conversion gain (dB)", "model", [model[c]["gain_db"] for c in CORNERS])
-    row("Conversion gain (dB)", "model bench's chain run, extracted core", [model[c]["chain_gain_db"] for c in CORNERS])
+    row("Conversion gain (dB)", "model bench's chain run, extracted macro", [model[c]["chain_gain_db"] for c in CORNERS])
     row("Model less transistors, magnitude (dB)", "model", [model[c]["gain_error_db"] for c in CORNERS])
     row("Input P1dB (dBm)", "model", [model[c]["ip1db_dbm"] for c in CORNERS])
-    row("Input P1dB (dBm)", "compress bench, extracted core", [bench["compress"][c].get("ip1db_dbm") for c in CORNERS])
+    row("Input P1dB (dBm)", "compress bench, extracted macro", [bench["compress"][c].get("ip1db_dbm") for c in CORNERS])
     row("IIP3, two tones 1 MHz apart (dBm)", "model", [model[c]["iip3_dbm"] for c in CORNERS])
     row("LO leakage below LO, median (dB)", "model", [model["tt"]["lo_ft_median_db"], None, None])
     row("LO leakage below LO, worst of ten (dB)", "model (expected)", [model["tt"]["lo_ft_worst_of_10_db"], None, None])
     if leakage and None not in leakage:
-        row("LO leakage below LO, median (dB)", "leakage bench, 10 seeds, extracted core", [median(leakage), None, None])
-        row("LO leakage below LO, worst of ten (dB)", "leakage bench, 10 seeds, extracted core", [min(leakage), None, None])
+        row("LO leakage below LO, median (dB)", "leakage bench, 10 seeds, extracted macro", [median(leakage), None, None])
+        row("LO leakage below LO, worst of ten (dB)", "leakage bench, 10 seeds, extracted macro", [min(leakage), None, None])
     row("LO leakage of the drawn core, no mismatch (dB)", "model (ring run)", [model[c]["lo_ft_layout_db"] for c in CORNERS])
     row("Bias time constant after FAST (ns)", "model", [model[c]["wakeup_tau_ns"] for c in CORNERS])
     row("Wake-up, release after a CLK edge (ns)", "model", [model[c]["wakeup_ns"] for c in CORNERS])
-    row("Wake-up, release after a CLK edge (ns)", "wakeup bench, extracted core", [bench["wakeup"][c].get("wakeup_after_edge_ns") for c in CORNERS])
+    row("Wake-up, release after a CLK edge (ns)", "wakeup bench, extracted macro", [bench["wakeup"][c].get("wakeup_ns") for c in CORNERS])
     row("DSB noise figure at the IF (dB), estimate", "model", [model[c]["nf_dsb_db"] for c in CORNERS])
     return lines
 
@@ -165,6 +171,22 @@ def sequencer_table():
     return lines
 
 
+def wall_time(folder):
+    times = [path.stat().st_mtime for path in folder.iterdir()]
+    return max(times) - min(times)
+
+
+def times_table(runs=RUNS):
+    """Wall time of each bench's runs, from the first file of a run folder to its last."""
+    lines = ["| Bench | Runs | Shortest (s) | Longest (s) | Sum (s) |", "|---|---|---|---|---|"]
+    for bench in sorted(path for path in runs.iterdir() if path.is_dir()):
+        seconds = [wall_time(folder) for folder in bench.iterdir() if folder.is_dir()]
+        if seconds:
+            lines.append(f"| {bench.name} | {len(seconds)} | {min(seconds):.0f} | {max(seconds):.0f} "
+                         f"| {sum(seconds):.0f} |")
+    return lines
+
+
 def main():
     bench_decks = decks()
     print("| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Run |")
@@ -174,13 +196,13 @@ def main():
         bench, name = row["figure"].split(".", 1)
         cells = [cell(corner_value(bench, name, corner, row)) for corner in CORNERS]
         measured = any(cells)
-        extracted = bench in bench_decks and uses_core(bench_decks[bench])
+        extracted = bench in bench_decks and uses_macro(bench_decks[bench])
         if not measured:
             netlist = "not built"
         elif bench in COMMAND_NETLISTS:
             netlist = COMMAND_NETLISTS[bench]
         elif extracted:
-            netlist = "extracted core"
+            netlist = "extracted macro"
             side_by_side.append((row, bench, name, cells))
         else:
             netlist = "schematic"
@@ -192,6 +214,8 @@ def main():
     print("\n".join(model_table()))
     print()
     print("\n".join(sequencer_table()))
+    print()
+    print("\n".join(times_table()))
     if not SCHEMATIC_RUNS.is_dir():
         print(f"\n{SCHEMATIC_RUNS} is missing: run make schematic-figures for the side-by-side table",
               file=sys.stderr)
