@@ -7,8 +7,9 @@ conversion in voltage mode into a hold capacitor, and a resistively loaded diffe
 common-mode feedback lifts the IF into a 5 kohm load. A power-down pin and a clocked sequencer give a
 wake-up within 200 ns at every corner. Nothing is trimmed.
 
-Every figure below names its source: the extracted core (mixer_core drawn and extracted, the other
-blocks as schematics), the schematic, or the model built from block runs at the same corner. Typical
+Every figure below names its source: the extracted macro (makring_analog drawn with lo_buffer,
+mixer_core and if_amp, extracted with capacitance only), the schematic, or the model built from block
+runs at the same corner. Typical
 figures are at tt (27 C, 1.2 V). Min and max are over the corners tt, ss_cold (-40 C, 1.08 V, wcs
 passives) and ff_hot (85 C, 1.32 V, bcs passives), and over mismatch seeds where a footnote says so.
 
@@ -115,77 +116,85 @@ Electrical characteristics
      - Source
      - Note
    * - Conversion gain
-     - 12
-     - 12.7
-     - 13.4
+     - 11.9
+     - 12.5
+     - 13.3
      - >= 6
      - dB
-     - extracted core
+     - extracted macro
      - [1]_
    * - Input 1 dB compression
-     - -11.6
-     - -10.4
-     - -9.23
+     - -11.5
+     - -10.1
+     - -8.99
      - >= -14
      - dBm
-     - extracted core
+     - extracted macro
      - [2]_
    * - Input IP3, model (stretch)
-     - -1.44
-     - -0.478
-     - 0.715
+     - -1.37
+     - -0.296
+     - 0.886
      - >= 0
      - dBm
      - model
      - [3]_
    * - LO leakage at RF, below LO
-     - 54.6
-     - 63.2
-     - 72.6
+     - 56
+     - 65.2
+     - 72.9
      - >= 35
      - dB
-     - extracted core
+     - extracted macro
      - [4]_
    * - LO leakage at RF, model
-     - 60.9
-     - 64.4
+     - 62.5
+     - 65.6
      - 
      - 
      - dB
      - model
      - [5]_
    * - Wake-up time
-     - 117
+     - 121
      - 125
      - 125
      - <= 200
      - ns
-     - extracted core
+     - extracted macro
      - [6]_
+   * - Wake-up time, release before a CLK edge
+     - 87.5
+     - 95.8
+     - 95.8
+     - <= 200
+     - ns
+     - extracted macro
+     - [7]_
    * - Wake-up time, model
-     - 126
+     - 128
      - 128
      - 128
      - 
      - ns
      - model
-     - [7]_
+     - [8]_
    * - Active power
-     - 1.23
-     - 1.68
-     - 2.13
+     - 1.33
+     - 1.72
+     - 2.18
      - <= 4.8 at tt
      - mW
-     - extracted core
-     - [8]_
+     - extracted macro
+     - [9]_
    * - Power-down current
      - 
-     - 0.395
-     - 0.938
+     - 0.397
+     - 1.02
      - <= 2 at ff_hot
      - uA
-     - extracted core
-     - [9]_
+     - extracted macro
+     - [10]_
    * - DSB noise figure at the IF, estimate
      - 15
      - 15.2
@@ -193,63 +202,64 @@ Electrical characteristics
      - 
      - dB
      - model
-     - [10]_
+     - [11]_
    * - Model gain less transistor gain
-     - 0.0008
-     - 0.0008
-     - 0.009
+     - 0.005
+     - 0.005
+     - 0.023
      - <= 0.5
      - dB
      - model
-     - [11]_
-   * - LO first stage phase margin
-     - 83.3
-     - 83.3
-     - 84.5
-     - >= 60
-     - deg
-     - schematic
      - [12]_
-   * - IF common-mode loop phase margin
-     - 65.6
-     - 67.8
-     - 69.9
+   * - LO first stage phase margin
+     - 79.7
+     - 82.9
+     - 84.9
      - >= 60
      - deg
      - schematic
      - [13]_
+   * - IF common-mode loop phase margin
+     - 73.4
+     - 75.2
+     - 76.3
+     - >= 60
+     - deg
+     - schematic
+     - [14]_
    * - IF output common mode
-     - 0.715
-     - 0.806
-     - 0.903
+     - 0.714
+     - 0.805
+     - 0.901
      - 
      - V
-     - extracted core
-     - [14]_
+     - extracted macro
+     - [15]_
    * - Hold capacitor products at the IF pair
-     - -34.7
-     - -32.2
-     - -30.8
+     - -33.1
+     - -31.3
+     - -30.1
      - <= -20
      - dBc
-     - extracted core
-     - [15]_
+     - extracted macro
+     - [16]_
 
 .. [1] RF -40 dBm available, LO 0 dBm available, IF load 5 kohm differential and 0.5 pF per side, sequencer as the kit's cells. Chain bench, corners tt (typ), ss_cold and ff_hot.
-.. [2] Available RF power at 1 dB gain drop, RF stepped from -40 to -6 dBm. Compress bench, the three corners and ten fixed mismatch seeds at ss_cold (-11.59 to -11.14 dBm).
-.. [3] Two tones 1 MHz apart, from the third-order polynomial fitted to the IF amplifier's block run, the ring taken as linear. Model bench. A two-tone transistor run of the chain at tt (-25 dBm per tone, extracted core, two_tone bench) gave -0.33 dBm against the model's -0.48 dBm.
+.. [2] Available RF power at 1 dB gain drop, RF stepped from -40 to -6 dBm. Compress bench at the three corners, and the compress_mismatch bench over ten fixed mismatch seeds at ss_cold (-11.46 to -10.66 dBm).
+.. [3] Two tones 1 MHz apart, from the third-order polynomial fitted to the IF amplifier's block run, the ring taken as linear. Model bench. A two-tone transistor run of the chain at tt (-25 dBm per tone, extracted macro, two_tone bench) gave 0.15 dBm against the model's -0.30 dBm.
 .. [4] LO power into both 50 ohm RF terminations, RF source at zero, tt, ten fixed mismatch seeds: min is the worst seed, typ the median. Leakage bench.
 .. [5] The drawn core's own imbalance (ring run) plus the kit's mismatch of the switches' threshold and length, the final and first taper inverters' trip points and C_c, through sensitivities from the feedthrough run, tt. min is the expected worst of ten seeds, typ the median. Model bench.
 .. [6] PD release to gain within 1 dB of final, read at the end of a one-IF-period sliding window, release just after a CLK edge, IBIAS on throughout. Wakeup bench.
-.. [7] FAST's fall at the third CLK edge, then the IF amplitude recovering with the bias nodes' step-weighted time constant, read as the wakeup bench reads it. Model bench.
-.. [8] Supply power while converting, the 10 uA bias current counted at VDD. Chain bench.
-.. [9] PD high, IBIAS off, LO and CLK running, read from a transient. Powerdown bench at tt (typ) and ff_hot (max).
-.. [10] Estimate from .noise with the switches held in one state: total output noise over the part from the two 50 ohm sources at 30 MHz. It leaves out the noise folded from the LO's harmonics and the switches' time-varying noise. Model bench.
-.. [11] Magnitude of the model's conversion gain less that of the model bench's own chain run at the same corner (extracted core, enables held by tie cells). Model bench.
-.. [12] Loop broken at the self-biased stage's input. Stability bench.
-.. [13] Loop broken at the trimmed bleeds' gates. Stability bench.
-.. [14] After start-up, no RF. Startup bench.
-.. [15] Larger of the 4.77 GHz and 4.71 GHz products at the pair's gates against the IF tone, -14 dBm RF. Compress bench.
+.. [7] As above with PD released just before a CLK edge, the shortest FAST window, and IBIAS off in power-down and switched on at release. Wakeup bench with early = 1.
+.. [8] FAST's fall at the third CLK edge, then the IF amplitude recovering with the bias nodes' step-weighted time constant, read as the wakeup bench reads it. Model bench.
+.. [9] Supply power while converting, the 10 uA bias current counted at VDD. Chain bench.
+.. [10] PD high, IBIAS off, LO and CLK running, read from a transient. Powerdown bench at tt (typ) and ff_hot (max).
+.. [11] Estimate from .noise with the switches held in one state: total output noise over the part from the two 50 ohm sources at 30 MHz. It leaves out the noise folded from the LO's harmonics and the switches' time-varying noise. Model bench.
+.. [12] Magnitude of the model's conversion gain less that of the model bench's own chain run at the same corner (extracted macro, enables held by tie cells). Model bench.
+.. [13] Loop broken at the self-biased stage's input. Stability bench.
+.. [14] Loop broken at the trimmed bleeds' gates. Stability bench.
+.. [15] After start-up, no RF. Startup bench.
+.. [16] Larger of the 4.77 GHz and 4.71 GHz products at the pair's gates against the IF tone, -14 dBm RF. Compress bench.
 
 The model
 ---------
@@ -272,77 +282,77 @@ noise figure is an estimate from .noise with the switches held in one state.
      - ss_cold
      - ff_hot
    * - Ring conversion factor into C_h (dB)
-     - 2.983
-     - 3.13
-     - 2.788
-   * - Ring source resistance (ohm)
-     - 349.6
-     - 409.8
-     - 349.2
-   * - Hold pole (MHz)
-     - 151.4
-     - 117.5
-     - 168.4
-   * - Coupling into the IF amplifier (dB)
-     - -0.03202
-     - -0.03539
-     - -0.03439
-   * - IF amplifier gain into its load (dB)
-     - 9.727
-     - 10.2
-     - 9.174
-   * - Model conversion gain (dB)
-     - 12.68
-     - 13.3
-     - 11.93
-   * - Chain conversion gain, own run (dB)
-     - 12.68
-     - 13.29
-     - 11.92
-   * - a1, XP-XN to IF
+     - 2.803
      - 3.059
+     - 2.62
+   * - Ring source resistance (ohm)
+     - 328.4
+     - 344.8
+     - 332
+   * - Hold pole (MHz)
+     - 161.2
+     - 139.7
+     - 177.1
+   * - Coupling into the IF amplifier (dB)
+     - -0.03071
+     - -0.0305
+     - -0.03325
+   * - IF amplifier gain into its load (dB)
+     - 9.723
+     - 10.2
+     - 9.169
+   * - Model conversion gain (dB)
+     - 12.5
+     - 13.23
+     - 11.76
+   * - Chain conversion gain, own run (dB)
+     - 12.5
+     - 13.22
+     - 11.73
+   * - a1, XP-XN to IF
+     - 3.058
      - 3.235
-     - 2.867
+     - 2.866
    * - a3 (1/V^2)
-     - -11.54
-     - -14.73
-     - -8.6
+     - -11.52
+     - -14.71
+     - -8.588
    * - Input P1dB, model (dBm)
-     - -10.11
-     - -11.08
-     - -8.921
+     - -9.932
+     - -11
+     - -8.75
    * - Bias time constant after FAST (ns)
-     - 7.004
-     - 6.32
-     - 6.901
+     - 7.058
+     - 7.601
+     - 7.027
    * - IF amplitude with FAST high, share of final
-     - 0.362
-     - 0.4554
-     - 0.3192
+     - 0.37
+     - 0.4481
+     - 0.3213
    * - LO leakage, drawn core alone, no mismatch (dB)
-     - 64.61
-     - 64.27
-     - 65.28
+     - 65.84
+     - 65.9
+     - 66.4
    * - Output noise at 30 MHz (nV/sqrt(Hz))
-     - 22.12
-     - 20.18
-     - 23.75
+     - 22.1
+     - 20.09
+     - 23.73
    * - Noise share of the IF pair (%)
-     - 35.7
-     - 35.91
-     - 34.03
+     - 35.77
+     - 36.24
+     - 34.07
    * - Noise share of the PMOS bleeds (%)
-     - 33.54
-     - 36
-     - 31.63
+     - 33.6
+     - 36.32
+     - 31.67
    * - Noise share of the rppd resistors (%)
-     - 17.73
-     - 14.28
-     - 21.6
+     - 17.75
+     - 14.38
+     - 21.63
    * - Noise share of the rhigh sense resistors (%)
-     - 0.1068
-     - 0.07297
-     - 0.1619
+     - 0.107
+     - 0.07362
+     - 0.1621
 
 
 Curves
@@ -350,23 +360,30 @@ Curves
 
 .. figure:: compression.png
 
-   Conversion gain against available RF power. Points from the compress bench (extracted core), lines
+   Conversion gain against available RF power. Points from the compress bench (extracted macro), lines
    from the model's polynomial through the front end, at each corner.
 
 .. figure:: wakeup.png
 
-   Conversion gain against time after PD release, wakeup bench (extracted core). Dotted lines are the
-   model's wake-up time for a release just after a CLK edge.
+   Conversion gain against time after PD release, wakeup bench (extracted macro), released just after
+   a CLK edge (solid) and just before one (dashed). Dotted lines are the model's wake-up time for a
+   release just after a CLK edge.
 
 .. figure:: corners.png
 
-   Conversion gain and P1dB from the compress bench at the sign-off corners (extracted core) and at the
+   Conversion gain and P1dB from the compress bench at the sign-off corners (extracted macro) and at the
    crossings of the supply, temperature and process ranges (schematic).
 
 .. figure:: layout.png
 
    mixer_core as drawn (82.4 x 48.6 um): the quad in common centroid, lo_final and lo_coupling on the
    quad's axis, and the gate-bias replica with its decoupling capacitor beside the quad.
+
+.. figure:: layout_macro.png
+
+   makring_analog as drawn (120.3 x 182.3 um): lo_buffer at the top, mixer_core, and if_amp with its
+   four MIM plates at the bottom, all on one axis, with the supply straps and the control columns on
+   the right.
 
 Sequencer
 ---------
