@@ -60,3 +60,14 @@ proc axis_helpers {group axis} {
         port make $index
     }
 }
+
+# Port label on metal painted in the cell being edited, at absolute um, so that the port stays
+# on its net
+proc top_pin {name index layer x1 y1 x2 y2} {
+    box values ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    label $name c $layer
+    select area label
+    port make $index
+    select clear
+}

@@ -86,13 +86,15 @@ proc macro::centre_y {box} {
     return [expr {([lindex $box 1] + [lindex $box 3]) / 2.0}]
 }
 
-proc macro::pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
+# Bottom and top of a cell in its own frame, and its axis: the middle of its mirrored pair of ports
+proc macro::frame {cell plus minus} {
+    load $cell
+    select top cell
+    lassign [box values] - bottom - top
+    variable offsets
+    set offsets($cell) {0 0}
+    set axis [expr {([centre_x [port_box $cell $plus]] + [centre_x [port_box $cell $minus]]) / 2.0}]
+    return [list $bottom $top $axis]
 }
 
 proc draw_makring_analog {} {
@@ -106,19 +108,9 @@ proc draw_makring_analog {} {
     # each block is the middle of its mirrored pair of ports.
     cellname create makring_analog
     macro::put mixer_core Xcore 0 0
-    load lo_buffer
-    select top cell
-    lassign [box values] - buffer_bottom - buffer_top
-    set macro::offsets(lo_buffer) {0 0}
-    set buffer_axis [expr {([macro::centre_x [macro::port_box lo_buffer DP]] \
-        + [macro::centre_x [macro::port_box lo_buffer DN]]) / 2.0}]
+    lassign [macro::frame lo_buffer DP DN] buffer_bottom buffer_top buffer_axis
     macro::put lo_buffer Xbuffer [expr {$axis - $buffer_axis}] [expr {48.6 + $macro::top_gap - $buffer_bottom}]
-    load if_amp
-    select top cell
-    lassign [box values] - amplifier_bottom - amplifier_top
-    set macro::offsets(if_amp) {0 0}
-    set amplifier_axis [expr {([macro::centre_x [macro::port_box if_amp XP]] \
-        + [macro::centre_x [macro::port_box if_amp XN]]) / 2.0}]
+    lassign [macro::frame if_amp XP XN] amplifier_bottom amplifier_top amplifier_axis
     set amplifier_dy [expr {-$macro::channel - $amplifier_top}]
     macro::put if_amp Xif [expr {$axis - $amplifier_axis}] $amplifier_dy
     set bottom [expr {$amplifier_bottom + $amplifier_dy}]
@@ -239,18 +231,18 @@ proc draw_makring_analog {} {
     # PORTS, in the order of the schematic
     set rf_low [expr {$rf_y - 0.5}]
     set rf_high [expr {$rf_y + 0.5}]
-    macro::pin RFP 1 metal5 $left $rf_low [expr {$left + 0.5}] $rf_high
-    macro::pin RFN 2 metal5 [expr {$right - 0.5}] $rf_low $right $rf_high
+    top_pin RFP 1 metal5 $left $rf_low [expr {$left + 0.5}] $rf_high
+    top_pin RFN 2 metal5 [expr {$right - 0.5}] $rf_low $right $rf_high
     set index 3
     foreach {net cell layer} {LOP lo_buffer metal6 LON lo_buffer metal6 IFP if_amp metal3 IFN if_amp metal3} {
-        macro::pin $net $index $layer {*}[macro::port_box $cell $net]
+        top_pin $net $index $layer {*}[macro::port_box $cell $net]
         incr index
     }
     foreach net {IBIAS EN FAST BOOST} {
         set x [dict get $columns $net]
-        macro::pin $net $index metal3 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.3}]
+        top_pin $net $index metal3 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.3}]
         incr index
     }
-    macro::pin VDD 11 metal3 [expr {$vdd_strap - 1.5}] $bottom [expr {$vdd_strap + 1.5}] [expr {$bottom + 0.5}]
-    macro::pin VSS 12 metal3 [expr {$vss_strap - 1.5}] $bottom [expr {$vss_strap + 1.5}] [expr {$bottom + 0.5}]
+    top_pin VDD 11 metal3 [expr {$vdd_strap - 1.5}] $bottom [expr {$vdd_strap + 1.5}] [expr {$bottom + 0.5}]
+    top_pin VSS 12 metal3 [expr {$vss_strap - 1.5}] $bottom [expr {$vss_strap + 1.5}] [expr {$bottom + 0.5}]
 }

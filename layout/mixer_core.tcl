@@ -15,16 +15,6 @@ proc core::cut {via x y} {
     rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
-# Label on metal painted in the top cell, so that the port stays on its net.
-proc core::pin {name index layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
-    select area label
-    port make $index
-    select clear
-}
-
 proc draw_mixer_core {} {
     draw_quad
     draw_lo_final
@@ -118,16 +108,16 @@ proc draw_mixer_core {} {
     core::rect metal3 23.05 47.5 23.35 48.6
 
     # PORTS, in the order of the schematic
-    core::pin RFP 1 metal3 9.35 0.0 9.65 0.3
-    core::pin RFN 2 metal3 26.75 0.0 27.05 0.3
-    core::pin DP 3 metal3 13.05 48.3 13.35 48.6
-    core::pin DN 4 metal3 23.05 48.3 23.35 48.6
-    core::pin XP 5 metal3 16.01 0.0 16.31 0.3
-    core::pin XN 6 metal3 20.09 0.0 20.39 0.3
-    core::pin IBIAS 7 metal3 80.8 3.35 81.2 3.65
-    core::pin EN 8 metal3 80.8 4.85 81.2 5.15
-    core::pin FAST 9 metal4 8.0 0.0 8.3 0.3
-    core::pin BOOST 10 metal3 80.8 3.95 81.2 4.25
-    core::pin VDD 11 metal1 80.8 10.9 81.2 11.9
-    core::pin VSS 12 metal1 80.8 0.2 81.2 0.5
+    top_pin RFP 1 metal3 9.35 0.0 9.65 0.3
+    top_pin RFN 2 metal3 26.75 0.0 27.05 0.3
+    top_pin DP 3 metal3 13.05 48.3 13.35 48.6
+    top_pin DN 4 metal3 23.05 48.3 23.35 48.6
+    top_pin XP 5 metal3 16.01 0.0 16.31 0.3
+    top_pin XN 6 metal3 20.09 0.0 20.39 0.3
+    top_pin IBIAS 7 metal3 80.8 3.35 81.2 3.65
+    top_pin EN 8 metal3 80.8 4.85 81.2 5.15
+    top_pin FAST 9 metal4 8.0 0.0 8.3 0.3
+    top_pin BOOST 10 metal3 80.8 3.95 81.2 4.25
+    top_pin VDD 11 metal1 80.8 10.9 81.2 11.9
+    top_pin VSS 12 metal1 80.8 0.2 81.2 0.5
 }
