@@ -456,6 +456,11 @@ once and one ngspice thread a run:
 | startup | 3 | 21 | 23 | 65 |
 | wakeup | 6 | 156 | 246 | 1095 |
 
+The two commits after 995ccc9 change the README and the datasheet, and move
+two layout helpers into one (the four GDS files were compared shape for
+shape and are the same, and `signoff run signoff/mixer_core.toml` and the
+macro's LVS passed again); the whole CI was not run again on them.
+
 The extracted macro with Magic's finger-by-finger netlist ran the start-up
 bench in 75 s at tt against 16 s on the schematic; with its fingers merged
 it takes 22 s. The sequencer's cells make a deck about three times as slow
