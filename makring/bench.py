@@ -291,8 +291,8 @@ def worst_case(values):
     return max(values)
 
 
-BENCHES = {"chain": chain, "macro": macro, "compress": compress, "compress_mismatch": compress_mismatch, "leakage": leakage, "core": core, "wakeup": wakeup,
-           "startup": startup, "two_tone": two_tone}
+BENCHES = {"chain": chain, "macro": macro, "compress": compress, "compress_mismatch": compress_mismatch,
+           "leakage": leakage, "core": core, "wakeup": wakeup, "startup": startup, "two_tone": two_tone}
 
 
 def main(argv=None):

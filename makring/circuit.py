@@ -1,5 +1,6 @@
 """Values taken from the circuit files: instance lines, device sizes and the top level's wire loads."""
 
+import functools
 import re
 
 from .signals import MeasurementError
@@ -16,8 +17,10 @@ def wire_loads():
     return loads
 
 
+@functools.lru_cache(maxsize=4)
 def subcircuits(text):
-    """Ports and body lines of each subcircuit of a netlist, by lower-case name."""
+    """Ports and body lines of each subcircuit of a netlist, by lower-case name. The model bench
+    asks for the same netlist once per placeholder, so a parse is kept; callers must not change it."""
     found = {}
     name = None
     for line in text.splitlines():
