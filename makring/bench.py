@@ -295,10 +295,12 @@ BENCHES = {"chain": chain, "macro": macro, "compress": compress, "compress_misma
            "leakage": leakage, "core": core, "wakeup": wakeup, "startup": startup, "two_tone": two_tone}
 
 
-def main(argv=None):
+def main(argv=None, benches=None, module="makring.bench"):
+    """Prints the figures of one bench, named by the only argument, from its run folder."""
+    benches = BENCHES if benches is None else benches
     argv = sys.argv[1:] if argv is None else argv
-    if len(argv) != 1 or argv[0] not in BENCHES:
-        print(f"usage: python3 -m makring.bench {{{','.join(BENCHES)}}}", file=sys.stderr)
+    if len(argv) != 1 or argv[0] not in benches:
+        print(f"usage: python3 -m {module} {{{','.join(benches)}}}", file=sys.stderr)
         return 2
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
@@ -306,7 +308,7 @@ def main(argv=None):
         print("SIGNOFF_VDD is not set", file=sys.stderr)
         return 2
     try:
-        figures = BENCHES[argv[0]](folder, vdd)
+        figures = benches[argv[0]](folder, vdd)
     except (MeasurementError, rawfile.RawFileError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -107,18 +107,25 @@ def compression_point(input_dbm, gain_db, drop_db=1.0, reference_points=2):
     return power[index - 1] + fraction * (power[index] - power[index - 1])
 
 
-def fitted_amplitude(time, value, frequency, start, duration, step=1e-12):
-    """Peak amplitude of a tone fitted by least squares with an offset and a linear drift.
+def fitted_tone(time, value, frequency, start, duration, drift_order=1, step=1e-12):
+    """Complex peak amplitude of a tone fitted by least squares beside a polynomial drift.
 
-    A settling offset at the output is then not read as a change of the tone.
+    The phase follows tone(). A settling offset at the output is then not read as
+    part of the tone; drift_order 2 also takes the curvature of an exponential
+    settling over the window.
     """
     whole_periods(frequency, duration)
     grid, samples = uniform(time, value, start, start + duration, step)
     elapsed = (grid - start) / duration - 0.5
     phase = 2 * np.pi * frequency * grid
-    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(grid), elapsed])
+    basis = np.column_stack([np.cos(phase), np.sin(phase)] + [elapsed ** power for power in range(drift_order + 1)])
     solution = np.linalg.lstsq(basis, samples, rcond=None)[0]
-    return float(np.hypot(solution[0], solution[1]))
+    return complex(solution[0], -solution[1])
+
+
+def fitted_amplitude(time, value, frequency, start, duration, step=1e-12):
+    """Peak amplitude of a tone fitted with an offset and a linear drift."""
+    return abs(fitted_tone(time, value, frequency, start, duration, step=step))
 
 
 def sliding_amplitude(time, value, frequency, start, stop, hop, periods=1):

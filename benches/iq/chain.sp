@@ -1,0 +1,52 @@
+Makring I/Q chain from power-down release, -40 dBm RF, 0 dBm LO at 4.74 GHz
+.include $ROOT/ip/makring_iq.spice
+
+* SUPPLY AND BIAS
+Vdd vdd 0 {vdd}
+Ibias vdd ibias dc 10u
+
+* LO, 0 dBm available from 50 ohm per side
+Vlop lop_source 0 sin(0 0.4472 4.74g 0 0 0)
+Vlon lon_source 0 sin(0 0.4472 4.74g 0 0 180)
+Rlop lop_source lo2p 50
+Rlon lon_source lo2n 50
+
+* RF, -40 dBm available from 50 ohm per side, above the LO
+Vrfp rfp_source 0 sin(0 4.472m 2.4g 0 0 0)
+Vrfn rfn_source 0 sin(0 4.472m 2.4g 0 0 180)
+Rrfp rfp_source rfp 50
+Rrfn rfn_source rfn 50
+
+* CLOCK AND POWER-DOWN
+* PD is released 0.5 ns after a CLK edge, which gives the longest FAST window.
+Vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 15.525n 31.25n)
+Rclk clk_source clk 50
+Vpd pd_source 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
+Rpd pd_source pd 50
+
+* LOADS
+Rload_i ifip ifin 5k
+Cload_ip ifip 0 0.5p
+Cload_in ifin 0 0.5p
+Rload_q ifqp ifqn 5k
+Cload_qp ifqp 0 0.5p
+Cload_qn ifqn 0 0.5p
+
+Xtop rfp rfn lo2p lo2n ifip ifin ifqp ifqn ibias pd clk ready vdd 0 makring_iq
+
+* DIVIDER LOAD NOISE
+* ngspice's transient has no device noise, and a divider without any would stay balanced. This
+* seeded current is the thermal noise of its 2.4 kohm loads over 5 GHz.
+Inoise xtop.xanalog.xlo.ip xtop.xanalog.xlo.in dc 0 trrandom(2 100p 0 0.25u 0)
+
+.control
+save v(ifip) v(ifin) v(ifqp) v(ifqn) vdd#branch v(pd) v(xtop.fast)
+tran 20p 230n 0 20p
+let if_i = v(ifip) - v(ifin)
+let if_q = v(ifqp) - v(ifqn)
+let supply_current = -vdd#branch
+let pd_level = v(pd)
+let fast_level = v(xtop.fast)
+write iq_chain.raw if_i if_q supply_current pd_level fast_level
+.endc
+.end
