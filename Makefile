@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer venv layout extracted rules test chain model logic flow two-tone signoff check plots datasheet blocks crossings \
+.PHONY: all sequencer venv layout extracted rules test chain model logic flow two-tone signoff check plots datasheet blocks crossings crossings-iq iq-budget \
 	schematic-figures clean
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -89,19 +89,23 @@ clean:
 	rm -rf build
 
 # what CI runs: build, unit tests, then every sign-off configuration whole
-# The configurations run side by side, so that the drawn blocks' single-threaded DRC and LVS
-# overlap the long spec check of makring. Each log is printed whole when its run ends.
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# The I/Q mode's configuration runs first and alone, so that its benches have every core. The
+# others then run side by side, so that the drawn blocks' single-threaded DRC and LVS overlap the
+# long spec check of makring. Each log is printed whole when its run ends.
+FIRST_CONFIGS := signoff/makring_iq.toml
+CONFIGS := $(filter-out %.limits.toml $(FIRST_CONFIGS),$(wildcard signoff/*.toml))
+FIRST_RUNS := $(FIRST_CONFIGS:signoff/%.toml=signoff-%)
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
-.PHONY: $(SIGNOFF_RUNS)
+.PHONY: $(FIRST_RUNS) $(SIGNOFF_RUNS)
 
 check: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
 	@cat signoff/pending
-	@$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
+	@$(MAKE) --no-print-directory --output-sync=target -k $(FIRST_RUNS); first=$$?; \
+		$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS) && exit $$first
 
-$(SIGNOFF_RUNS): signoff-%:
+$(FIRST_RUNS) $(SIGNOFF_RUNS): signoff-%:
 	@mkdir -p build/logs
 	@start=$$(date +%s); signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1; status=$$?; \
 		echo "== signoff run signoff/$*.toml ($$(( $$(date +%s) - start )) s, exit $$status)"; \
@@ -134,3 +138,15 @@ crossings: all
 	$(PYTHON) scripts/crossings.py config
 	$(PYTHON) scripts/crossings.py run
 	$(PYTHON) scripts/crossings.py report
+
+# the I/Q mode's image rejection over ten seeds with mismatch in one group of blocks at a time,
+# outside CI; writes doc/iq_budget.rst
+iq-budget: all
+	$(PYTHON) scripts/iq_budget.py run
+	$(PYTHON) scripts/iq_budget.py report
+
+# the I/Q mode's divider range and pulse check at the crossings, outside CI; its section of doc/crossings.rst
+crossings-iq: all
+	$(PYTHON) scripts/crossings.py config
+	$(PYTHON) scripts/crossings.py run-iq
+	$(PYTHON) scripts/crossings.py report-iq

@@ -126,3 +126,95 @@ imbalance (65.8 dB below the LO with no mismatch at tt), with the first
 taper stage and the switches' channel length next. The block runs take the
 top level's wire loads from ip/makring.spice and the routes between the
 drawn blocks from the macro's extraction.
+
+I/Q mode
+--------
+
+makring_iq shares one LO driver between two rings: lo_divider, lo_level and
+lo_pulse, grouped as lo_iq, drive the two rings of mixer_iq, and each ring has
+its own if_amp_iq. The blocks below are on the schematic only; none is drawn
+yet. Figures are from the ``signoff run signoff/makring_iq.toml`` named in
+the README, schematic netlist, unless a note names another run.
+
+lo_divider
+~~~~~~~~~~
+
+Two current-mode latches divide the 4.74 GHz LO by two. The clock pairs are
+AC-coupled straight to LO2P and LO2N through 200 fF, so no CMOS stage runs at
+4.74 GHz, and their gates rest about 0.35 V below VDD, where the tails keep
+their V_DS at ss_cold and the clock pairs stay out of deep triode at ff_hot.
+Each latch has a 190 uA tail mirrored from IBIAS and 2.4 kohm rppd loads,
+which give 0.45 V a side, enough to steer the next latch fully, with an RC
+that still tracks a 6 GHz clock at ss_cold. The hold pair is as strong as
+the data pair, so the latch holds down to 4 GHz. EN cuts the mirror gate,
+so the tails draw nothing in power-down, and it also pulls the clock gates
+to VSS, so that the clock pairs stack the tails' leakage while the LO keeps
+running. Latch Q follows latch I, so QP lags IP by a quarter of the output
+period. The divider may start in either state; both outputs inverted
+together leave the wanted sideband where it is. It divides 3.5 to 6.0 GHz at
+every corner with its real load (iq_divider bench), though only up to 4.74
+GHz at ff, 85 C, 1.08 V with wcs passives (doc/crossings.rst), and divides
+for good 12.5
+to 20 ns after EN (iq_startup bench), and with no LO its outputs move by 5 to
+7 mV.
+
+lo_level
+~~~~~~~~
+
+lo_level lifts each of the divider's four outputs to CMOS. Its first stage,
+lo_split, couples the input onto the NMOS and the PMOS gate through separate
+40 fF capacitors. The NMOS is self-biased through 50 kohm from its own
+output, and the PMOS gate sits on a 10 uA mirror, so the stage draws about
+50 uA at every corner, and its gain does not collapse at ss_cold where
+Vtn + |Vtp| comes close to VDD. The second stage, lo_follow, is the same pair
+with its NMOS DC-coupled to the first stage's output, so it trips exactly at
+the level the first stage rests on. Weak cross-coupled latches hold each
+antiphase pair together, and output inverters drive lo_pulse. In
+power-down a small NMOS holds each stage's output low, so that no output
+inverter is left half on. The first stage's self-bias loop has 96 to 98
+degrees of phase margin and 18.3 to 18.6 dB of loop gain at the three
+corners (iq_stability bench), and its bias settles within 2 % 34 to 45 ns
+after EN (iq_startup bench). lo_level sets the image rejection over
+mismatch: alone it gives 2.1 degrees rms of phase error at tt against under
+0.4 degrees for every other group (doc/iq_budget.rst), which leaves the worst
+of ten seeds below the row (see the design failures).
+
+lo_pulse
+~~~~~~~~
+
+Each ring gate gets a quarter pulse, the NOR of two adjacent phases: P0 is
+high while CQP and CIN are both low, and so on round the four phases. The
+pulse ends through one NMOS and starts through two PMOS in series, which
+gives some dead time, but not enough for adjacent gate pulses to cross below
+VB (see the design failures). With 50 % drive an I switch and a Q switch
+would always be on together and each path would lose about 3.2 dB (R25), so
+the quarter pulses stay.
+
+mixer_iq and lo_iq
+~~~~~~~~~~~~~~~~~~
+
+mixer_iq holds the two quads on the shared RF nodes, a lo_coupling for each
+ring (P0 and P180 to the I ring, P90 and P270 to the Q ring) and one
+gate_bias for both. Four small NMOS clamps hold the hold nodes at VSS while
+FAST is high, because at ss_cold the LO path waits for IBIAS and the rings
+get no pulses until late in the FAST window; without them the hold nodes
+float up with the IF pair's gates and the chain takes more than 230 ns to
+settle. lo_iq joins lo_divider, lo_level and lo_pulse with their wire loads.
+
+if_amp_iq
+~~~~~~~~~
+
+The quarter-pulse ring hands the IF pair about 2 dB more signal than the
+single mixer's ring (R20). if_amp_iq is the single mixer's if_amp with two
+capacitor plates across the pair's gates, which divide C_if down by 3.5 dB.
+The single mixer's if_amp is drawn and signed off, so its amplifier half is
+copied into ip/if_amp_iq.spice as if_stage_iq rather than changed; the
+common-mode loop, if_cmfb, is the same cell. A change to if_stage must be
+made in both.
+
+makring_iq
+~~~~~~~~~~
+
+The top level holds the analog half, the sequencer and the wire loads, as
+makring does. Both paths share EN, FAST and BOOST, and both IF amplifiers
+mirror their tails from the one IBIAS input device in gate_bias.

@@ -169,9 +169,11 @@ Third round: the built mixer and the plan's next stages
 A reading of the built single mixer, with the stability bench run at four
 more corners, gave R17 and R18. A reading of the plan's sections on the drawn
 macro and the I/Q pair, with three small decks that were not kept, gave R19
-to R25; R19 to R22, R24 and R25 concern the I/Q pair, which is not built yet.
-Figures below are from ``make check`` of 2026-12-25 on the drawn macro
-(extracted, parallel fingers merged), tt / ss_cold / ff_hot unless stated.
+to R25; R19 to R22, R24 and R25 concern the I/Q pair. Figures below are from
+``make check`` of 2026-12-25 on the drawn macro (extracted, parallel fingers
+merged), tt / ss_cold / ff_hot unless stated. The I/Q pair's figures are
+from the whole ``signoff run signoff/makring_iq.toml`` named in the README,
+on its schematic, tt / ss_cold / ff_hot.
 
 .. list-table::
    :header-rows: 1
@@ -213,19 +215,29 @@ Figures below are from ``make check`` of 2026-12-25 on the drawn macro
      - I/Q pair: adjacent 25 % pulses cross about 125 mV above VB at
        ss_cold, so both rings conduct at every handover.
      - serious
-     - NOR pulse stage with dead time (plan).
-     - Not built yet.
+     - lo_pulse forms each quarter pulse as the NOR of two adjacent phases.
+       Nine variants of its dead time are recorded in doc/failures.rst.
+     - Row ``iq_pulse_overlap`` (iq_lo bench): -185 / -223 / -123 mV
+       against at least 0, unmet and on the pending list. The variant that
+       met it at every corner gave 2.1 dB of gain at ss_cold.
    * - R20
      - I/Q pair: the 25 % ring hands the IF pair about 2 dB more signal, so
        P1dB falls near -14 dBm at ss_cold.
      - serious
-     - Wider input range of the I/Q paths' if_amp (plan).
-     - Not built yet.
+     - if_amp_iq divides C_if down by 3.5 dB with two plates across the
+       pair's gates, paid from the gain.
+     - Rows ``iq_input_p1db`` -8.8 / -8.9 / -8.2 dBm and
+       ``iq_input_p1db_mismatch`` -10.3 dBm at the worst of ten seeds at
+       ss_cold (iq_compress bench), ``iq_conversion_gain`` 10.4 / 9.9 /
+       10.0 dB (iq_chain bench).
    * - R21
      - I/Q pair: no CMOS stage can divide 4.74 GHz at ss_cold.
      - serious
-     - Current-mode divider clocked from the AC-coupled LO pins (plan).
-     - Not built yet.
+     - lo_divider: two current-mode latches of 190 uA, clocked through
+       200 fF from LO2P and LO2N, no CMOS stage at 4.74 GHz.
+     - Rows ``iq_divider_low`` and ``iq_divider_high`` (iq_divider bench):
+       3.5 to 6.0 GHz at every corner, with lo_level and lo_pulse as its
+       load; ``iq_active_power`` 4.70 mW at tt (iq_chain bench).
    * - R22
      - CI time: three new drawn configurations and an I/Q configuration
        would take CI to about 37 minutes.
@@ -233,7 +245,10 @@ Figures below are from ``make check`` of 2026-12-25 on the drawn macro
      - The model fault is on a short bench (R18). The wake-up phases run in
        parallel, the mismatch seeds of P1dB on a short sweep, the model's
        runs at the plain benches' tolerances, and the configurations side
-       by side. The I/Q part is not built yet.
+       by side. The I/Q configuration runs first and alone; its benches use
+       tie cells where the sequencer does not act, one copy of the top per
+       run, and the ten-seed runs on the shortest benches that hold the
+       figure.
      - The clean-clone ``.ci/run`` time and each bench's time in the README.
    * - R23
      - Drawing the macro removes the wire-load line that the model fault
@@ -250,14 +265,21 @@ Figures below are from ``make check`` of 2026-12-25 on the drawn macro
      - I/Q pair: lo_buffer's input loads the divider until it stops at
        ff_hot, and the divider's swing is too small for lo_buffer.
      - serious
-     - lo_level with a high-impedance input (plan).
-     - Not built yet.
+     - lo_level: the divider outputs couple through 40 fF onto split
+       gates of a self-biased first stage with a PMOS mirror, and a second
+       stage trips at the first stage's resting level.
+     - The divider range rows above, with lo_level as the load;
+       ``iq_function`` 89.97 / 89.87 / 90.01 degrees (iq_chain bench).
    * - R25
      - I/Q pair: with 50 % drive the two rings share charge through the RF
        node, 3.2 dB a path.
      - serious
-     - 25 % drive with dead time (plan).
-     - Not built yet.
+     - Quarter pulses from lo_pulse; I ring on P0 and P180, Q ring on P90
+       and P270.
+     - Stretch rows ``iq_ring_factor_i`` and ``iq_ring_factor_q`` +4.0 /
+       +2.9 / +4.2 dB over the per-side EMF (iq_compress bench, plan check
+       +4.5 dB); ``iq_lo_quadrature`` -90.0 degrees at every corner (Q's
+       LO lags I's, so Q's IF leads for the upper sideband).
 
 Notes
 -----

@@ -360,3 +360,175 @@ search pattern rules for phony targets. The runs are now a static pattern
 rule, and each prints its time and exit status. The next run failed the flow
 bench, whose OpenROAD flow inherited the outer make's job server and ran its
 steps out of order. The flow bench now drops the outer make's flags.
+
+I/Q mode: divider stays balanced in simulation
+----------------------------------------------
+
+The first divider runs gave no output at all: both latches sat at their
+balanced point, since ngspice's transient has no device noise and the two
+halves are exactly alike. Every I/Q testbench now drives a seeded random
+current of 0.25 uA rms (``trrandom``) between IP and IN, about the thermal
+noise of the 2.4 kohm loads over 5 GHz. With it the divider starts on the
+first LO edges at every corner (startup bench).
+
+I/Q mode: lo_level's first stage at ss_cold
+-------------------------------------------
+
+lo_buffer's self-biased inverter, which R24 had already found too slow to
+toggle on the divider's 65 mV to 125 mV a side, was not reused. The first
+lo_level stage couples the divider output onto the NMOS and the PMOS gate
+through separate capacitors. The NMOS is self-biased from the output and the
+PMOS set by a 10 uA mirror, so the stage current no longer depends on
+VDD - Vtn - |Vtp|. The second stage is DC-coupled to the first and trips at
+its resting level.
+
+I/Q mode: stability testbench with one PMOS reference
+-----------------------------------------------------
+
+The first loop-gain bench of lo_level's stage gave a loop gain that moved
+with the injection, because the voltage-injection and current-injection
+copies shared one PMOS bias node, which coupled them. Each copy now has its
+own reference, as lo_level gives each stage the same bias, and the bench
+reads 96.1 degrees at tt (iq_stability bench, schematic).
+
+I/Q mode: dead time between the quarter pulses
+----------------------------------------------
+
+The pulse-overlap row asks adjacent gate pulses to cross below VB. Each gate
+rests at VB and swings from about VB - A/4 to VB + 3A/4 around it, so the
+falling pulse must lose three quarters of its swing before the rising one
+gains a quarter. That takes a dead time of about one whole edge, and at
+ss_cold an edge of the final stage is about half of the 105 ps slot. Every
+variant that bought the dead time made the pulses lower, and the conversion
+gain and P1dB at ss_cold fell with them. The variants, each run through the
+lo bench and the compress bench at tt / ss_cold / ff_hot (schematic) in a
+copy of the project:
+
+- As built (NOR of 7 um NMOS and two 10 um series PMOS, phase inverters with
+  a 4 um PMOS and a 3 um NMOS): crossing margin -190 / -219 / -129 mV, gain
+  10.3 / 9.8 / 9.9 dB, P1dB -8.7 / -9.2 / -8.2 dBm.
+- Series PMOS at 20 um: the pulses overlap so far that no handover can be
+  found at tt and ss_cold, and -455 mV at ff_hot.
+- Series PMOS at 5 um: -10 / -46 / +2 mV.
+- Series PMOS at 5 um with 10 um NMOS: +10 / -43 / +28 mV.
+- Phase inverters' PMOS at 6 um, so that each phase is high for more than
+  half the period: -1.5 / -18 / +15 mV, gain 9.9 / 7.3 / 9.5 dB, P1dB
+  -10.0 / -13.8 / -8.6 dBm.
+- Series PMOS at 5 um and phase PMOS at 5 um: +21 / -4.2 / +31 mV, gain
+  7.9 / 4.7 / 8.5 dB, P1dB -12.7 / -20.8 / -10.2 dBm.
+- Series PMOS at 5 um and phase PMOS at 6 um: +31 / +9.2 / +44 mV, the row
+  met at every corner, but gain 6.9 / 2.1 / 7.9 dB and P1dB -13.3 / -24.5 /
+  -11.0 dBm.
+- Pulses timed from rising phase edges alone, each starting one inverter
+  delay after the phase that ended the pulse before it, so that the phases'
+  duty cycle drops out: with a small NOR and a two-inverter gate driver the
+  gate pulses reach 0.58 V at tt and never pass VB at ss_cold; on the full
+  NOR they reach 0.73 V at tt and 0.55 V at ss_cold. Both meet the row only
+  at ff_hot (-5.6 and +62 mV).
+
+Two earlier variants (a NAND of the inverted phases followed by an inverter,
+and a self-timed NAND3 with feedback from the next pulse) were tried in a
+session whose run folders were lost with its machine, and their figures are
+not given here.
+
+The design keeps the first variant. The overlap is alike for the I and the Q
+ring, so it costs no image rejection (77 dB at tt against 52 dB for the
+variant that meets the row), and the pulse-overlap row stays on the pending
+list with its best figure.
+
+I/Q mode: image rejection over mismatch
+---------------------------------------
+
+The ten-seed image rejection at tt sits at or below the row's 30 dB. A
+breakdown with the kit's mismatch on one group of blocks at a time
+(doc/iq_budget.rst) puts almost all of the phase error in lo_level, 2.1
+degrees rms against 0.25 and 0.36 degrees for the divider and the pulse
+stage and under 0.1 degrees for the rest; all devices together give 1.9
+degrees, since each group draws its own values from the same seeds. Within
+lo_level, runs with mismatch on one part of it at a time (compress bench,
+tt, ten seeds, schematic, on the netlist before the power-down switches)
+gave 0.95 degrees rms for the four first stages, 0.73 degrees for the four
+second stages, 0.89 degrees for the output inverters and 0.15 degrees for
+the antiphase latches. Each stage's offset meets a slow edge, 50
+uA into about 20 fF, so a few millivolts become a few picoseconds. Three
+changes were tried, each in a copy of the project:
+
+- The second stage AC-coupled and self-biased like the first, so that its
+  offset cancels: 1.81 degrees rms with mismatch in lo_level alone (1.61
+  before), and pulses reaching only 0.59 V at ss_cold.
+- A small inverter ahead of each output inverter, so that the second stage
+  drives less: 1.81 degrees rms.
+- Both stages at 0.26 um channel length for matching at the same current:
+  the pulses no longer fired in order at ss_cold and ff_hot, and the gain at
+  ss_cold fell to 5.8 dB.
+
+A faster edge needs more current in the 50 uA stages, and the I/Q mode is at
+4.70 mW of its 4.8 mW at tt, so the row stays unmet. The worst of ten seeds
+also moves with the netlist, because the kit draws each device's mismatch in
+netlist order and a device added anywhere gives the same seed other draws:
+30.6 dB before the power-down switches of the next entry went in, 26.9 dB
+after (compress bench, tt, schematic). A differential first stage, whose
+offset meets the divider's full differential slope, is the step we would
+take next.
+
+The same mismatch hurts more at ss_cold, where the quarter pulses overlap
+most: over the ten P1dB seeds there the phase of Q against I spans 78 to 108
+degrees (stretch row ``iq_image_rejection_ss_cold``). No row asks for it.
+
+I/Q mode: power-down current at ff_hot
+--------------------------------------
+
+The first whole run gave 4.28 uA at ff_hot against at most 2 uA. Separate
+supplies per block in a testbench copy put 2.07 uA in lo_level and 0.93 uA in
+the divider. In power-down both devices of each second stage in lo_level were
+off, so its output floated to where it left the output inverter half on; a
+small pull-down now holds it low. The divider's clock gates stayed at VDD,
+so the clock pairs passed the tails' leakage, and the running LO pushed more
+through them. Their bias resistor now has a PMOS switch at its top and an
+NMOS pulls the clock gates to VSS in power-down. Footer switches in series
+with the tails were tried first and cost the divider its 6 GHz at ss_cold and
+ff_hot, even at 40 um. The powerdown bench now gives 1.87 uA at ff_hot.
+
+I/Q mode: hold nodes floating up during FAST at ss_cold
+-------------------------------------------------------
+
+The first ss_cold chain run never settled: the gain of both paths was still
+rising at the end of the 230 ns run (9.8 dB and climbing). The divider and
+lo_level take their bias from IBIAS, which now charges the gates of two tail
+mirrors and the divider's, so the rings got no pulses until about 75 ns after
+release. Meanwhile the FAST switches pulled the IF pair's gates up to the
+common-mode level and the floating hold nodes followed them through C_if to
+0.85 V. When the pulses started, the hold nodes fell to the RF nodes' DC and
+left the gates 0.25 V below the common-mode level as FAST fell, to recover
+through R_if and C_if with a 75 ns time constant. Four small NMOS clamps in
+mixer_iq now hold the hold nodes at VSS while FAST is high, and the chain
+settles in 125 ns at ss_cold (chain bench, schematic).
+
+I/Q mode: wider input range of the IF amplifier
+-----------------------------------------------
+
+With the single mixer's if_amp in both paths, the compress bench gave P1dB of
+-9.9 / -12.1 dBm (I / Q) at tt and -12.1 / -10.7 dBm at ss_cold (schematic),
+within 2 dB of the row. if_amp_iq divides C_if down by 3.5 dB with two
+capacitor plates across the pair's gates, and the same bench now gives -8.7
+dBm at tt and -9.2 dBm at ss_cold for 4 dB less gain.
+
+I/Q mode: measurement
+---------------------
+
+- The startup post timed the divider in 2 ns windows and stopped with an
+  error where a window held only the divider's first edges, instead of
+  counting it as not yet dividing. A test written by reading the function
+  found it; windows too short to time now count as not dividing, and a
+  window divides only when its output swings in each quarter of it.
+- The lo post printed its reason for leaving out the crossing figures as an
+  error line, which the sign-off command takes as a failed run, so the LO
+  leakage and phase of that run were lost too. The reason is now a note.
+- The chain's final gain from one-IF-period fits wobbled by about 0.05 dB
+  over two IF periods at ss_cold and failed the steadiness check although the
+  gain had settled. The final gain now comes from fits over two IF periods.
+- The quadrature fit follows a slow linear and quadratic drift but not an
+  exponential settling whose time constant is shorter than the window. A
+  test with a 30 ns settling over two IF periods reads 1.2 dB of imbalance
+  and 10 degrees of phase error, and stays in as an expected failure. The
+  benches measure once the outputs have settled.

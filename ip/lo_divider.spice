@@ -12,8 +12,13 @@ XSGD NGATE ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 * CLOCK BIAS
 * One mirror unit through a load-type resistor puts the clock gates about 0.35 V below VDD, so the
 * tails keep their V_DS at ss_cold and the clock pairs stay out of deep triode at ff_hot.
-XRCK VDD VCK VSS rppd w=0.5u l=57u                             ; 30 kohm, 10 uA
+XRCK RTOP VCK VSS rppd w=0.5u l=57u                            ; 30 kohm, 10 uA
 XMCK VCK NGATE VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
+
+* CLOCK BIAS IN POWER-DOWN
+* The clock gates go to VSS, so the clock pairs stack the tails' leakage while the LO still runs.
+XSCK RTOP ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+XDCK VCK ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 
 * CLOCK COUPLING
 XCCP CKP LO2P cap_cmim w=11.5u l=11.5u                         ; 200 fF, 170 ohm at 4.74 GHz

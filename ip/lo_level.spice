@@ -17,7 +17,7 @@ Xpd OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends lo_split
 
 
-.subckt lo_follow IN OUT VBP VDD VSS
+.subckt lo_follow IN OUT VBP ENB VDD VSS
 
 * PMOS COUPLING
 Xcp GP IN cap_cmim w=5u l=5u
@@ -28,6 +28,10 @@ Xrb VBP GP VSS rhigh w=0.5u l=20u
 * lo_split's output rests on, at every corner.
 Xn OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2
 Xp OUT GP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+
+* POWER-DOWN
+* In power-down both devices are off, and a floating output would leave the output inverter half on.
+Xpd OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends lo_follow
 
 
@@ -54,10 +58,10 @@ XRQP QP GQP GQP RQN VBP ENB VDD VSS lo_split
 XRQN QN GQN GQN RQP VBP ENB VDD VSS lo_split
 
 * SECOND STAGES
-XSIP RIN SIP VBP VDD VSS lo_follow
-XSIN RIP SIN VBP VDD VSS lo_follow
-XSQP RQN SQP VBP VDD VSS lo_follow
-XSQN RQP SQN VBP VDD VSS lo_follow
+XSIP RIN SIP VBP ENB VDD VSS lo_follow
+XSIN RIP SIN VBP ENB VDD VSS lo_follow
+XSQP RQN SQP VBP ENB VDD VSS lo_follow
+XSQN RQP SQN VBP ENB VDD VSS lo_follow
 
 * ANTIPHASE LATCHES
 * Weak against the stages, only to hold each pair's crossings together.
@@ -72,8 +76,10 @@ XXQNP SQN SQP HX VDD sg13_lv_pmos w=0.6u l=0.13u ng=1
 XXQNN SQN SQP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * OUTPUT INVERTERS
-* Each drives one fall and one rise input of lo_pulse. The PMOS at twice the NMOS width rises faster
-* than it falls, so each phase is high for about 55 % of the period and the pulses gain dead time.
+* Each drives one fall and one rise input of lo_pulse, about 150 fF with the wire. The PMOS at 4/3 of
+* the NMOS width about balances their drive, so each phase is high for 49 % of the period at tt (44 %
+* at ss_cold, 52 % at ff_hot, benches/iq/lo.sp); a wider PMOS that buys the pulses dead time leaves
+* them too weak at ss_cold (doc/failures.rst).
 XOIPP CIP SIN VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 XOIPN CIP SIN VSS VSS sg13_lv_nmos w=3u l=0.13u ng=2
 XOINP CIN SIP VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2

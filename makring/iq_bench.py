@@ -63,15 +63,17 @@ def chain(folder, vdd):
     figures.update(path_frequencies(time, if_i, if_q))
     figures["power_mw"] = vdd * window_mean(time, vector(data, "supply_current"), stop - 2 * IF_PERIOD, stop) * 1e3
 
-    # the final gain is the end of the run, once the last IF periods agree
+    # The final gain is the end of the run, once fits over two IF periods, ending half a period
+    # apart, agree. One-period fits wobble by about 0.05 dB at ss_cold over two IF periods.
     release = falling_edge(time, vector(data, "pd_level"), vdd / 2)
     fall = falling_edge(time, vector(data, "fast_level"), vdd / 2, after=release or 0.0)
     if release is None or fall is None:
         raise MeasurementError("PD release or FAST fall not found")
     wakeups = []
     for output in (if_i, if_q):
-        ends, gains = gain_track(time, output, stop - 3 * IF_PERIOD, stop)
-        final = steady_value(gains[::8], 0.05)
+        gains = [conversion_gain_db(fitted_tone(time, output, F_IF, end - 2 * IF_PERIOD, 2 * IF_PERIOD), RF_DBM)
+                 for end in (stop - IF_PERIOD, stop - IF_PERIOD / 2, stop)]
+        final = steady_value(gains, 0.05)
         if final is None:
             raise MeasurementError("a path's gain still moves over the last IF periods")
         wakeups.append(path_wakeup(time, output, release, final))
@@ -85,13 +87,18 @@ def compress(folder, vdd):
     data = load(folder, "iq_compress.raw")
     time = vector(data, "time")
     if_i, if_q = vector(data, "if_i"), vector(data, "if_q")
-    stretches = steps(time, vector(data, "rf_amplitude"), 2 * IF_PERIOD - 1e-10)
+    stretches = steps(time, vector(data, "rf_amplitude"), 1.5 * IF_PERIOD - 1e-10)
 
     powers = [10 * math.log10(amplitude ** 2 / (4 * TERMINATION) / 1e-3) for _, _, amplitude in stretches]
     if abs(powers[0] - RF_DBM) > 0.05:
         raise MeasurementError(f"the sweep starts at {powers[0]:.2f} dBm, not {RF_DBM} dBm")
     first_window = stretches[0][1] - IF_PERIOD
     figures = balance(time, if_i, if_q, first_window, IF_PERIOD, RF_DBM)
+
+    # each ring's IF at its hold capacitor over the peak EMF of one side, at the first step
+    for name in ("i", "q"):
+        hold = fitted_tone(time, vector(data, f"hold_{name}"), F_IF, first_window, IF_PERIOD)
+        figures[f"ring_{name}_db"] = 20 * math.log10(abs(hold) / stretches[0][2])
 
     # a run cut after the first step is for the quadrature alone
     if len(stretches) == 1:
@@ -133,11 +140,12 @@ def lo(folder, vdd):
     figures["gate_high_v"] = float(np.max(gates[0][time >= start]))
 
     # Pulses out of firing order have no handovers to measure. Their two figures are then left
-    # out, which fails their row, while the Q ring's LO phase above still shows the order.
+    # out, which fails their row, while the LO lines and the Q ring's LO phase above still stand.
+    # The reason goes out as a note, since an error line would void the run's other figures too.
     try:
         handovers = iq.pulse_crossings(time, gates, vector(data, "vb"), start, stop)
     except MeasurementError as error:
-        print(f"error: {error}", file=sys.stderr)
+        print(f"note: crossing_margin_mv and dead_time_ps not printed: {error}", file=sys.stderr)
         return figures
     figures["crossing_margin_mv"] = handovers["crossing_margin_mv"]
     figures["dead_time_ps"] = handovers["dead_time_ps"]

@@ -1,5 +1,10 @@
 """Writes doc/datasheet.rst from the run folders of a whole sign-off run (build/signoff/makring/spec),
-the two-tone run (build/two_tone/spec) and the crossing runs (build/crossings)."""
+the two-tone run (build/two_tone/spec) and the crossing runs (build/crossings).
+
+With the argument iq, it writes only the I/Q mode's section at the end of the datasheet, from a whole
+sign-off run of signoff/makring_iq.toml (build/signoff/makring_iq/spec); the single mixer's part
+keeps that section when it is written.
+"""
 
 import datetime
 import json
@@ -11,6 +16,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from results_table import figures, required_figures  # noqa: E402
 
 RUNS = Path("build/signoff/makring/spec")
+IQ_RUNS = Path("build/signoff/makring_iq/spec")
+IQ_TITLE = "I/Q mode"
 TWO_TONE = Path("build/two_tone/spec/two_tone/tt")
 CORE_RUNS = Path("build/signoff/mixer_core/spec")
 OUT = Path("doc/datasheet.rst")
@@ -324,7 +331,110 @@ once READY is high.
 """
 
 
+# I/Q MODE
+def iq_electrical():
+    rows = []
+    note = []
+
+    def value(bench, name, corner):
+        return required_figures(IQ_RUNS / bench / corner)[name]
+
+    def spread(bench, name, folders=CORNERS):
+        found = [value(bench, name, folder) for folder in folders]
+        return min(found), found[0], max(found)
+
+    def add(parameter, unit, triple, limit, footnote, digits=3):
+        note.append(footnote)
+        low, typical, high = triple
+        rows.append([parameter, number(low, digits), number(typical, digits), number(high, digits), limit, unit,
+                     f"[I{len(note)}]_"])
+
+    add("Conversion gain, each path", "dB", spread("iq_chain", "gain_db"), ">= 6",
+        "The lower of the I and Q paths. RF -40 dBm available above the LO, LO 4.74 GHz and 0 dBm "
+        "available, each IF pair loaded by 5 kohm differential and 0.5 pF per side, sequencer as the "
+        "kit's cells. iq_chain bench, corners tt (typ), ss_cold and ff_hot.")
+    add("Q leads I at the IF", "deg", spread("iq_chain", "phase_deg"), "70 to 110",
+        "RF above the LO. iq_chain bench.")
+    rejection = seeds("iq_compress", "tt_sweep_0", "image_rejection_db", IQ_RUNS)
+    add("Image rejection", "dB", (min(rejection), statistics.median(rejection), max(rejection)), ">= 30 (not met)",
+        "From the I/Q amplitude ratio and phase error at 30 MHz, tt, ten fixed mismatch seeds: min is "
+        "the worst seed, typ the median. Quadrature part of the iq_compress bench. Not met at the worst "
+        "seed: see the pending list and the design failures. Without mismatch the "
+        "iq_chain bench gives "
+        + " / ".join(f"{value('iq_chain', 'image_rejection_db', corner):.1f}" for corner in CORNERS)
+        + " dB at tt / ss_cold / ff_hot.")
+    points = seeds("iq_compress", "ss_cold", "ip1db_dbm", IQ_RUNS)
+    low, typical, high = spread("iq_compress", "ip1db_dbm")
+    add("Input 1 dB compression, each path", "dBm", (min(low, min(points)), typical, high), ">= -14",
+        "The lower of the two paths, RF stepped -40, -14, -9 and -4 dBm. iq_compress bench at the three "
+        f"corners, and over ten fixed mismatch seeds at ss_cold ({min(points):.2f} to {max(points):.2f} dBm).")
+    leakage = seeds("iq_lo", "tt", "lo_rf_db", IQ_RUNS)
+    add("LO leakage at RF, below LO", "dB", (min(leakage), statistics.median(leakage), max(leakage)), ">= 35",
+        "2.37 GHz and 4.74 GHz lines into both 50 ohm RF terminations against the 0 dBm LO, RF source at "
+        "zero, tt, ten fixed mismatch seeds: min is the worst seed, typ the median. iq_lo bench.")
+    add("Gate pulse crossing below VB", "mV", spread("iq_lo", "crossing_margin_mv"), ">= 0 (not met)",
+        "VB less the level where adjacent gate pulses cross, worst handover. Not met at any corner: see "
+        "the pending list and the design failures. iq_lo bench.")
+    add("Active power", "mW", (None, value("iq_chain", "power_mw", "tt"), None), "<= 4.8 at tt",
+        "Supply power while converting, the 10 uA bias current counted at VDD. iq_chain bench.")
+    add("Power-down current", "uA", (None, None, value("iq_powerdown", "idd_ua", "ff_hot")), "<= 2 at ff_hot",
+        "PD high, IBIAS off, LO and CLK running. iq_powerdown bench at ff_hot.")
+    add("Wake-up time", "ns", spread("iq_chain", "wakeup_ns"), "<= 200",
+        "PD release to both paths' gain within 1 dB of final, release just after a CLK edge, IBIAS on "
+        "throughout. iq_chain bench.")
+    add("Wake-up time, release before a CLK edge", "ns", (None, None, value("iq_chain", "wakeup_ns", "ss_cold_early_1")),
+        "<= 200 at ss_cold",
+        "As above with PD released just before a CLK edge and IBIAS switched on at release, at ss_cold, "
+        "where the bias takes longest. iq_chain bench with early = 1.")
+    lowest = spread("iq_divider", "lowest_ghz")
+    highest = spread("iq_divider", "highest_ghz")
+    add("Divider, lowest LO divided", "GHz", lowest, "<= 4.0",
+        "Lowest of 3.5, 4.0, 4.74, 6.0 and 6.5 GHz divided by two with the 0 dBm LO, each copy loaded by "
+        "lo_level, lo_pulse and 40 fF a pulse. iq_divider bench.", digits=3)
+    add("Divider, highest LO divided", "GHz", highest, ">= 6.0", "As above. iq_divider bench.", digits=3)
+    add("LO path start-up after EN", "ns", spread("iq_startup", "settle_ns"), "<= 200",
+        "EN to the divider dividing for good and lo_level's bias within 2 %. iq_startup bench.")
+    add("lo_level first stage phase margin", "deg", spread("iq_stability", "phase_margin_deg"), ">= 60",
+        "Loop broken at the self-biased NMOS gate. iq_stability bench.")
+    return rows, note
+
+
+def iq_section():
+    rows, notes = iq_electrical()
+    report = json.loads((IQ_RUNS.parent / "report.json").read_text())
+    ended = datetime.date.fromtimestamp((IQ_RUNS.parent / "report.json").stat().st_mtime)
+    lines = ["", IQ_TITLE, "-" * len(IQ_TITLE), "",
+             "makring_iq gives I and Q at 30 MHz from one RF pair with a 4.74 GHz LO at LO2P and LO2N, 0 dBm",
+             "available in total from 50 ohm per side. Its other ports are those of makring, with IFIP, IFIN,",
+             "IFQP and IFQN in place of IFP and IFN, each pair loaded as IFP and IFN. Every figure is on the",
+             "schematic; the I/Q mode is not drawn.", ""]
+    lines += list_table(["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Note"], rows, [30, 8, 8, 8, 14, 6, 6])
+    lines += [f".. [I{index}] {text}" for index, text in enumerate(notes, 1)]
+    lines += ["", "This section is generated by ``scripts/datasheet.py iq`` from the run folders of one whole",
+              f"``signoff run`` of ``signoff/makring_iq.toml`` (signoff {report['version']}, verdict",
+              f"{report['verdict']}, ended {ended.isoformat()})."]
+    return lines
+
+
+def kept_iq_section():
+    """The I/Q section as it stands in the datasheet, or nothing before its first run."""
+    if not OUT.exists():
+        return []
+    lines = OUT.read_text().splitlines()
+    return lines[lines.index(IQ_TITLE) - 1:] if IQ_TITLE in lines else []
+
+
+def write_iq():
+    lines = OUT.read_text().splitlines()
+    if IQ_TITLE in lines:
+        lines = lines[:lines.index(IQ_TITLE) - 1]
+    OUT.write_text("\n".join(lines + iq_section()) + "\n")
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["iq"]:
+        return write_iq()
     rows, notes = electrical()
     lines = TEXT_HEAD.splitlines()
     lines += list_table(["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Source", "Note"], rows,
@@ -341,7 +451,7 @@ def main():
               f"folders of one whole ``signoff run`` of ``signoff/makring.toml`` (signoff {report['version']},",
               f"verdict {report['verdict']}, ended {ended.isoformat()}), the ``make two-tone`` run and the plots",
               "of ``make plots``."]
-    OUT.write_text("\n".join(lines) + "\n")
+    OUT.write_text("\n".join(lines + kept_iq_section()) + "\n")
     return 0
 
 

@@ -9,6 +9,9 @@ simulates the extracted macro there. With the schematic run of
 `make schematic-figures` in build/schematic/spec, a second table sets its
 figures beside the extracted ones for those rows. The last table gives each
 run folder's wall time, from its first file to its last.
+
+With the argument iq, it prints the I/Q mode's table from build/signoff/makring_iq/spec
+instead, all on the schematic, and that configuration's bench times.
 """
 
 import functools
@@ -18,6 +21,7 @@ import tomllib
 from pathlib import Path
 
 RUNS = Path("build/signoff/makring/spec")
+IQ_RUNS = Path("build/signoff/makring_iq/spec")
 SCHEMATIC_RUNS = Path("build/schematic/spec")
 MACRO_USERS = re.compile(r"^[X+].*\b(makring|makring_analog)\s*$", re.IGNORECASE | re.MULTILINE)
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -54,7 +58,7 @@ def run_folder(corner, row):
 
 def corner_value(bench, name, corner, row, runs=RUNS):
     if "samples" in row:
-        folders = sorted((runs / bench).glob(f"{corner}_sample_*"))
+        folders = sorted((runs / bench).glob(f"{run_folder(corner, row)}_sample_*"))
     else:
         folders = [runs / bench / run_folder(corner, row)]
     found = [figures(folder).get(name) for folder in folders if folder.exists()]
@@ -86,9 +90,9 @@ def uses_macro(deck):
     return bool(MACRO_USERS.search(deck.read_text()))
 
 
-def rows():
-    limits = tomllib.loads(Path("signoff/makring.limits.toml").read_text())["spec"]
-    own = tomllib.loads(Path("signoff/makring.toml").read_text()).get("spec", [])
+def rows(name="makring"):
+    limits = tomllib.loads(Path(f"signoff/{name}.limits.toml").read_text())["spec"]
+    own = tomllib.loads(Path(f"signoff/{name}.toml").read_text()).get("spec", [])
     return limits + own
 
 
@@ -187,7 +191,30 @@ def times_table(runs=RUNS):
     return lines
 
 
+def iq_main():
+    """The I/Q mode's rows, every one on its schematic, and its bench times."""
+    if not IQ_RUNS.is_dir():
+        print(f"{IQ_RUNS} is missing: run signoff run signoff/makring_iq.toml first", file=sys.stderr)
+        return 1
+    print("| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Run |")
+    print("|---|---|---|---|---|---|---|---|")
+    for row in rows("makring_iq"):
+        bench, name = row["figure"].split(".", 1)
+        cells = [cell(corner_value(bench, name, corner, row, IQ_RUNS)) if corner in row.get("corners", CORNERS)
+                 else "" for corner in CORNERS]
+        run = f"{bench} bench" + (f", {', '.join(f'{key} = {value:g}' for key, value in row['at'].items())}"
+                                  if "at" in row else "")
+        stretch = " (stretch)" if row.get("stretch") else ""
+        print(f"| {row['name']}{stretch} | {row['figure']} | {limit_text(row)} | {' | '.join(cells)} | schematic "
+              f"| {run} |")
+    print()
+    print("\n".join(times_table(IQ_RUNS)))
+    return 0
+
+
 def main():
+    if sys.argv[1:] == ["iq"]:
+        return iq_main()
     bench_decks = decks()
     print("| Row | Figure | Limit | tt | ss_cold | ff_hot | Netlist | Run |")
     print("|---|---|---|---|---|---|---|---|")

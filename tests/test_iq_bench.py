@@ -17,8 +17,8 @@ CHAIN_STOP = 230e-9
 PD_RELEASE = 1.55e-9
 FAST_FALL = 64.05e-9
 FIRST_STEP = 100e-9
-COMPRESS_POWERS = (RF_DBM, -14.0, -11.0, -8.0)
-LO_STOP = 50e-9
+COMPRESS_POWERS = (RF_DBM, -14.0, -9.0, -4.0)
+LO_STOP = 40e-9
 DIVIDER_STOP = 12e-9
 STARTUP_STOP = 60e-9
 ENABLE = 10.05e-9
@@ -128,11 +128,14 @@ def test_chain_gain_still_rising_fails(tmp_path):
 
 # COMPRESS
 
-def compress_vectors(p1db_i_dbm, p1db_q_dbm, steps=len(COMPRESS_POWERS), gain_db=12.0, knee_dbm=-17.0):
+RING_FACTOR_I = 10 ** (4.5 / 20)
+RING_FACTOR_Q = 10 ** (4.2 / 20)
+
+def compress_vectors(p1db_i_dbm, p1db_q_dbm, steps=len(COMPRESS_POWERS), gain_db=12.0, knee_dbm=-12.0):
     """RF power steps as the deck makes them, each path's gain falling linearly in dB above the knee."""
     # the deck's pwl takes 1 ps for each step, and ngspice puts time points on its corners
-    ends = FIRST_STEP + 1e-12 + 2 * IF_PERIOD * np.arange(steps - 1)
-    time = np.union1d(uneven_time(FIRST_STEP + 2 * IF_PERIOD * (steps - 1), step=20e-12),
+    ends = FIRST_STEP + 1e-12 + 1.5 * IF_PERIOD * np.arange(steps - 1)
+    time = np.union1d(uneven_time(FIRST_STEP + 1.5 * IF_PERIOD * (steps - 1), step=20e-12),
                       np.concatenate([ends - 1e-12, ends]))
     step = np.searchsorted(ends, time, "right")
 
@@ -143,22 +146,25 @@ def compress_vectors(p1db_i_dbm, p1db_q_dbm, steps=len(COMPRESS_POWERS), gain_db
     if_i, if_q = if_pair(time, peaks(p1db_i_dbm), peaks(p1db_q_dbm), 90.0)
     # peak EMF per side: the differential EMF is twice the available voltage
     emf = np.array([math.sqrt(2) * available_rms(power) for power in COMPRESS_POWERS])[step]
-    return {"time": time, "if_i": if_i, "if_q": if_q, "rf_amplitude": emf}
+    hold_i, hold_q = if_pair(time, RING_FACTOR_I * emf, RING_FACTOR_Q * emf, 90.0)
+    return {"time": time, "if_i": if_i, "if_q": if_q, "hold_i": hold_i, "hold_q": hold_q, "rf_amplitude": emf}
 
 
-@pytest.mark.parametrize("p1db_i_dbm, p1db_q_dbm", [(-12.0, -10.0), (-10.0, -12.0)])
+@pytest.mark.parametrize("p1db_i_dbm, p1db_q_dbm", [(-7.0, -5.5), (-5.5, -7.0)])
 def test_compress_p1db_of_each_path(tmp_path, p1db_i_dbm, p1db_q_dbm):
     write_raw(tmp_path / "iq_compress.raw", compress_vectors(p1db_i_dbm, p1db_q_dbm))
     figures = iq_bench.compress(tmp_path, VDD)
     assert figures["ip1db_i_dbm"] == pytest.approx(p1db_i_dbm, abs=0.02)
     assert figures["ip1db_q_dbm"] == pytest.approx(p1db_q_dbm, abs=0.02)
-    assert figures["ip1db_dbm"] == pytest.approx(-12.0, abs=0.02)
+    assert figures["ip1db_dbm"] == pytest.approx(-7.0, abs=0.02)
     assert figures["gain_db"] == pytest.approx(12.0, abs=0.02)
     assert figures["phase_deg"] == pytest.approx(90.0, abs=0.2)
+    assert figures["ring_i_db"] == pytest.approx(4.5, abs=0.02)
+    assert figures["ring_q_db"] == pytest.approx(4.2, abs=0.02)
 
 
 def test_compress_cut_after_the_first_step(tmp_path):
-    write_raw(tmp_path / "iq_compress.raw", compress_vectors(-12.0, -10.0, steps=1))
+    write_raw(tmp_path / "iq_compress.raw", compress_vectors(-7.0, -5.5, steps=1))
     figures = iq_bench.compress(tmp_path, VDD)
     assert figures["gain_db"] == pytest.approx(12.0, abs=0.02)
     assert figures["phase_deg"] == pytest.approx(90.0, abs=0.2)
@@ -166,7 +172,7 @@ def test_compress_cut_after_the_first_step(tmp_path):
 
 
 def test_compress_sweep_without_compression_fails(tmp_path):
-    write_raw(tmp_path / "iq_compress.raw", compress_vectors(-12.0, 10.0))
+    write_raw(tmp_path / "iq_compress.raw", compress_vectors(-7.0, 10.0))
     with pytest.raises(MeasurementError, match="does not compress"):
         iq_bench.compress(tmp_path, VDD)
 
@@ -207,7 +213,7 @@ def test_lo_with_swapped_rings(tmp_path, capsys):
     assert figures["lo_phase_q_deg"] == pytest.approx(90.0, abs=1.0)
     assert "crossing_margin_mv" not in figures
     assert "dead_time_ps" not in figures
-    assert "error:" in capsys.readouterr().err
+    assert "note: crossing_margin_mv and dead_time_ps not printed" in capsys.readouterr().err
 
 
 def test_lo_with_nan_fails(tmp_path):

@@ -3,7 +3,7 @@ Makring I/Q chain from power-down release, -40 dBm RF, 0 dBm LO at 4.74 GHz
 
 * SUPPLY AND BIAS
 Vdd vdd 0 {vdd}
-Ibias vdd ibias dc 10u
+Ibias vdd ibias pwl(0 {ibias_pd} {release} {ibias_pd} {release + 0.1n} 10u)
 
 * LO, 0 dBm available from 50 ohm per side
 Vlop lop_source 0 sin(0 0.4472 4.74g 0 0 0)
@@ -18,10 +18,17 @@ Rrfp rfp_source rfp 50
 Rrfn rfn_source rfn 50
 
 * CLOCK AND POWER-DOWN
-* PD is released 0.5 ns after a CLK edge, which gives the longest FAST window.
+* early = 0 releases PD 0.5 ns after the first CLK edge (the longest FAST window) with IBIAS on
+* through power-down. early = 1 releases it 0.5 ns before that edge (the shortest window) with IBIAS
+* switched on at release, so the bias current has to charge every mirror gate within that window.
+* The operating point is taken in power-down, so the flops start reset in both cases.
+.param early = 0
+.param release = {early ? 0.5n : 1.5n}
+.param ibias_pd = {early ? 0 : 10u}
+.csparam stop_time = {early ? 290n : 230n}
 Vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 15.525n 31.25n)
 Rclk clk_source clk 50
-Vpd pd_source 0 pwl(0 {vdd} 1.5n {vdd} 1.6n 0)
+Vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 0.1n} 0)
 Rpd pd_source pd 50
 
 * LOADS
@@ -41,7 +48,7 @@ Inoise xtop.xanalog.xlo.ip xtop.xanalog.xlo.in dc 0 trrandom(2 100p 0 0.25u 0)
 
 .control
 save v(ifip) v(ifin) v(ifqp) v(ifqn) vdd#branch v(pd) v(xtop.fast)
-tran 20p 230n 0 20p
+tran 20p $&stop_time 0 20p
 let if_i = v(ifip) - v(ifin)
 let if_q = v(ifqp) - v(ifqn)
 let supply_current = -vdd#branch

@@ -2,9 +2,12 @@ Makring I/Q input compression and quadrature, RF power stepped
 .include $ROOT/ip/makring_iq.spice
 
 * SWEEP
-* sweep = 0 stops after the -40 dBm step, for the quadrature alone.
+* sweep = 1 steps the RF through -40, -14, -9 and -4 dBm available, 100 ns for the first step and
+* 1.5 IF periods for each later one, and the last IF period of each is measured. sweep = 0 holds
+* -40 dBm for four IF periods, so that both paths have settled after FAST, for the quadrature alone.
 .param sweep = 1
-.csparam stop_time = {sweep ? 300n : 100n}
+.param first = {sweep ? 100n : 133.333n}
+.csparam stop_time = {sweep ? 250n : 133.333n}
 
 Vdd vdd 0 {vdd}
 Ibias vdd ibias dc 10u
@@ -26,10 +29,9 @@ Rlop lop_source lo2p 50
 Rlon lon_source lo2n 50
 
 * RF STEPS
-* Peak EMF per side for -40, -14, -11 and -8 dBm available. The first step lasts three IF periods,
-* every later one two, and the last IF period of each is measured.
-Vamplitude amplitude 0 pwl(0 4.4721m 100n 4.4721m 100.001n 89.2308m 166.667n 89.2308m 166.668n 126.0419m
-+ 233.333n 126.0419m 233.334n 178.0389m 300n 178.0389m)
+* Peak EMF per side for -40, -14, -9 and -4 dBm available.
+Vamplitude amplitude 0 pwl(0 4.4721m {first} 4.4721m {first + 1p} 89.2301m {first + 50n} 89.2301m
++ {first + 50.001n} 158.6761m {first + 100n} 158.6761m {first + 100.001n} 282.1704m {first + 150n} 282.1704m)
 Brfp rfp_source 0 v = v(amplitude) * sin(2 * pi * 2.4g * time)
 Brfn rfn_source 0 v = -v(amplitude) * sin(2 * pi * 2.4g * time)
 Rrfp rfp_source rfp 50
@@ -52,11 +54,13 @@ Xpins rfp rfn lo2p lo2n ifip ifin ifqp ifqn ibias 0 makring_iq_pins
 Inoise xtop.xlo.ip xtop.xlo.in dc 0 trrandom(2 100p 0 0.25u 0)
 
 .control
-save v(ifip) v(ifin) v(ifqp) v(ifqn) v(amplitude)
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(amplitude) v(xtop.xip) v(xtop.xin) v(xtop.xqp) v(xtop.xqn)
 tran 20p $&stop_time 0 20p
 let if_i = v(ifip) - v(ifin)
 let if_q = v(ifqp) - v(ifqn)
+let hold_i = v(xtop.xip) - v(xtop.xin)
+let hold_q = v(xtop.xqp) - v(xtop.xqn)
 let rf_amplitude = v(amplitude)
-write iq_compress.raw if_i if_q rf_amplitude
+write iq_compress.raw if_i if_q hold_i hold_q rf_amplitude
 .endc
 .end

@@ -42,7 +42,7 @@ Inoise xtop.xlo.ip xtop.xlo.in dc 0 trrandom(2 100p 0 0.25u 0)
 
 .control
 save v(rfp) v(rfn) v(xtop.xcore.gip) v(xtop.xcore.gqp) v(xtop.xcore.gin) v(xtop.xcore.gqn) v(xtop.xcore.vb)
-tran 10p 50n 0 10p
+tran 10p 40n 0 10p
 let gate_ip = v(xtop.xcore.gip)
 let gate_qp = v(xtop.xcore.gqp)
 let gate_in = v(xtop.xcore.gin)

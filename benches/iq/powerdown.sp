@@ -31,7 +31,7 @@ Cload_qn ifqn 0 0.5p
 Xtop rfp rfn lo2p lo2n ifip ifin ifqp ifqn ibias pd clk ready vdd 0 makring_iq
 
 * Two whole CLK periods at the end of the run.
-.tran 20p 100n 0 20p
-.meas tran idd avg i(Vdd) from=37.5n to=100n
+.tran 20p 75n 0 20p
+.meas tran idd avg i(Vdd) from=12.5n to=75n
 .meas tran idd_ua param='-idd*1e6'
 .end
