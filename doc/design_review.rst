@@ -249,7 +249,9 @@ on its schematic, tt / ss_cold / ff_hot.
        tie cells where the sequencer does not act, one copy of the top per
        run, and the ten-seed runs on the shortest benches that hold the
        figure.
-     - The clean-clone ``.ci/run`` time and each bench's time in the README.
+     - Clean-clone ``.ci/run`` of commit db7f8a0: 16 min 13 s in all, of
+       which ``signoff/makring_iq.toml`` 371 s alone on 8 cores, its longest
+       run 206 s (README, with each bench's time).
    * - R23
      - Drawing the macro removes the wire-load line that the model fault
        patched, and the model's IF amplifier run would stay on the

@@ -368,8 +368,9 @@ The first divider runs gave no output at all: both latches sat at their
 balanced point, since ngspice's transient has no device noise and the two
 halves are exactly alike. Every I/Q testbench now drives a seeded random
 current of 0.25 uA rms (``trrandom``) between IP and IN, about the thermal
-noise of the 2.4 kohm loads over 5 GHz. With it the divider starts on the
-first LO edges at every corner (startup bench).
+noise of the 2.4 kohm loads over 5 GHz. With it the divider starts at every
+corner and divides for good 12.5 to 20 ns after EN (iq_startup bench), once
+its tails and clock bias have come up from power-down.
 
 I/Q mode: lo_level's first stage at ss_cold
 -------------------------------------------
@@ -405,8 +406,10 @@ lo bench and the compress bench at tt / ss_cold / ff_hot (schematic) in a
 copy of the project:
 
 - As built (NOR of 7 um NMOS and two 10 um series PMOS, phase inverters with
-  a 4 um PMOS and a 3 um NMOS): crossing margin -190 / -219 / -129 mV, gain
-  10.3 / 9.8 / 9.9 dB, P1dB -8.7 / -9.2 / -8.2 dBm.
+  a 4 um PMOS and a 3 um NMOS), before the hold clamps and power-down
+  switches of the entries below: crossing margin -190 / -219 / -129 mV, gain
+  10.3 / 9.8 / 9.9 dB, P1dB -8.7 / -9.2 / -8.2 dBm. The whole run of the
+  final design gives -185 / -223 / -123 mV.
 - Series PMOS at 20 um: the pulses overlap so far that no handover can be
   found at tt and ss_cold, and -455 mV at ff_hot.
 - Series PMOS at 5 um: -10 / -46 / +2 mV.
@@ -431,10 +434,11 @@ and a self-timed NAND3 with feedback from the next pulse) were tried in a
 session whose run folders were lost with its machine, and their figures are
 not given here.
 
-The design keeps the first variant. The overlap is alike for the I and the Q
-ring, so it costs no image rejection (77 dB at tt against 52 dB for the
-variant that meets the row), and the pulse-overlap row stays on the pending
-list with its best figure.
+The design keeps the first variant, and the pulse-overlap row stays on the
+pending list with its best figure. Without mismatch the overlap is alike for
+the I and the Q ring and costs little image rejection (71.0 dB at tt from the
+chain bench), but it makes the quadrature sensitive to mismatch where the
+overlap is largest, at ss_cold (next entry).
 
 I/Q mode: image rejection over mismatch
 ---------------------------------------
@@ -510,8 +514,9 @@ I/Q mode: wider input range of the IF amplifier
 With the single mixer's if_amp in both paths, the compress bench gave P1dB of
 -9.9 / -12.1 dBm (I / Q) at tt and -12.1 / -10.7 dBm at ss_cold (schematic),
 within 2 dB of the row. if_amp_iq divides C_if down by 3.5 dB with two
-capacitor plates across the pair's gates, and the same bench now gives -8.7
-dBm at tt and -9.2 dBm at ss_cold for 4 dB less gain.
+capacitor plates across the pair's gates, and the same bench now gives -8.8
+dBm at tt and -8.9 dBm at ss_cold for about 3 dB less gain (whole run of
+the final design).
 
 I/Q mode: measurement
 ---------------------

@@ -584,32 +584,43 @@ section from it.
 
 ## Run time
 
-The whole `.ci/run` on a clean clone of commit 995ccc9 with an empty HOME
+The whole `.ci/run` on a clean clone of commit db7f8a0 with an empty HOME
 (apt, synthesis, Python environment, layouts and their extractions, pytest,
-rule script, all five sign-off configurations side by side) took 9 min 35 s
-of wall time on 2026-12-25 on this 8-core machine. The configurations took
-543 s for `signoff/makring.toml` (spec check and its two faults), 167 s for `signoff/makring_analog.toml`, 73 s for `signoff/mixer_core.toml`, 35 s for `signoff/if_amp.toml` and 23 s for `signoff/lo_buffer.toml`, all started together. The benches of `signoff/makring.toml` in that run, each run
+rule script, then `signoff/makring_iq.toml` alone and the other five
+sign-off configurations side by side) took 16 min 13 s of wall time on
+2026-12-25 on this 8-core machine. `signoff/makring_iq.toml` took 371 s and
+ended SIGNOFF OPEN. The others then took 566 s for `signoff/makring.toml`
+(spec check and its two faults), 169 s for `signoff/makring_analog.toml`,
+84 s for `signoff/mixer_core.toml`, 43 s for `signoff/if_amp.toml` and 28 s
+for `signoff/lo_buffer.toml`, all started together, each ending SIGNOFF
+PASS. The commit after db7f8a0 changes only documents and the pending list's
+wording. The benches of both model configurations in that run, each run
 folder's wall time from its first file to its last, with up to eight runs at
-once and one ngspice thread a run:
+once and one ngspice thread a run, `signoff/makring.toml` first:
 
 | Bench | Runs | Shortest (s) | Longest (s) | Sum (s) |
 |---|---|---|---|---|
-| chain | 3 | 185 | 246 | 627 |
-| compress | 3 | 161 | 165 | 492 |
-| compress_mismatch | 10 | 63 | 73 | 668 |
-| flow | 1 | 43 | 43 | 43 |
-| leakage | 10 | 19 | 43 | 260 |
+| chain | 3 | 199 | 267 | 671 |
+| compress | 3 | 171 | 174 | 518 |
+| compress_mismatch | 10 | 60 | 69 | 644 |
+| flow | 1 | 44 | 44 | 44 |
+| leakage | 10 | 20 | 47 | 287 |
 | logic | 1 | 1 | 1 | 1 |
-| model | 3 | 121 | 130 | 373 |
-| powerdown | 2 | 59 | 61 | 120 |
-| stability | 3 | 0 | 1 | 1 |
-| startup | 3 | 21 | 23 | 65 |
-| wakeup | 6 | 156 | 246 | 1095 |
+| model | 3 | 136 | 140 | 414 |
+| powerdown | 2 | 57 | 70 | 127 |
+| stability | 3 | 0 | 1 | 2 |
+| startup | 3 | 20 | 25 | 68 |
+| wakeup | 6 | 157 | 243 | 1128 |
 
-The two commits after 995ccc9 change the README and the datasheet, and move
-two layout helpers into one (the four GDS files were compared shape for
-shape and are the same, and `signoff run signoff/mixer_core.toml` and the
-macro's LVS passed again); the whole CI was not run again on them.
+| Bench | Runs | Shortest (s) | Longest (s) | Sum (s) |
+|---|---|---|---|---|
+| iq_chain | 4 | 149 | 206 | 671 |
+| iq_compress | 23 | 40 | 101 | 1489 |
+| iq_divider | 3 | 32 | 34 | 100 |
+| iq_lo | 13 | 20 | 33 | 330 |
+| iq_powerdown | 1 | 35 | 35 | 35 |
+| iq_stability | 3 | 0 | 0 | 1 |
+| iq_startup | 3 | 18 | 24 | 62 |
 
 The extracted macro with Magic's finger-by-finger netlist ran the start-up
 bench in 75 s at tt against 16 s on the schematic; with its fingers merged
