@@ -31,6 +31,11 @@ def available_rms(power_dbm):
     return math.sqrt(10 ** (power_dbm / 10) * 1e-3 * 2 * TERMINATION)
 
 
+def available_dbm(emf_peak):
+    """Available power of both RF sides from the peak EMF of one side, the inverse of available_rms."""
+    return 10 * math.log10(emf_peak ** 2 / (4 * TERMINATION) / 1e-3)
+
+
 def conversion_gain_db(if_peak, power_dbm):
     """Differential IF rms over the available RF source voltage, in dB."""
     return 20 * math.log10(abs(if_peak) / math.sqrt(2) / available_rms(power_dbm))
@@ -107,7 +112,7 @@ def gain_steps(time, output, rf_amplitude):
     """
     result = []
     for start, stop, amplitude in steps(time, rf_amplitude, 2 * IF_PERIOD - 1e-10):
-        power = 10 * math.log10(amplitude ** 2 / (4 * TERMINATION) / 1e-3)
+        power = available_dbm(amplitude)
         window = stop - IF_PERIOD
         result.append((power, conversion_gain_db(tone(time, output, F_IF, window, IF_PERIOD), power), window))
     return result

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 
 from . import bench, iq
-from .bench import (F_IF, F_LO, IF_FLOOR, IF_PERIOD, RF_DBM, TERMINATION, conversion_gain_db, falling_edge,
-                    gain_track, load, rising_edge, steps, vector, window_mean)
+from .bench import (F_IF, F_LO, IF_FLOOR, IF_PERIOD, RF_DBM, TERMINATION, available_dbm, conversion_gain_db,
+                    falling_edge, gain_track, load, rising_edge, steps, vector, window_mean)
 from .signals import (MeasurementError, compression_point, fitted_tone, frequency, settling_time, steady_value,
                       tone)
 
@@ -89,7 +89,7 @@ def compress(folder, vdd):
     if_i, if_q = vector(data, "if_i"), vector(data, "if_q")
     stretches = steps(time, vector(data, "rf_amplitude"), 1.5 * IF_PERIOD - 1e-10)
 
-    powers = [10 * math.log10(amplitude ** 2 / (4 * TERMINATION) / 1e-3) for _, _, amplitude in stretches]
+    powers = [available_dbm(amplitude) for _, _, amplitude in stretches]
     if abs(powers[0] - RF_DBM) > 0.05:
         raise MeasurementError(f"the sweep starts at {powers[0]:.2f} dBm, not {RF_DBM} dBm")
     first_window = stretches[0][1] - IF_PERIOD
@@ -123,19 +123,20 @@ def lo(folder, vdd):
     data = load(folder, "iq_lo.raw")
     time = vector(data, "time")
     stop = time[-1]
-    start = stop - 24 / F_LO
+    span = 24 / F_LO
+    start = stop - span
 
     delivered = 0.0
     for side in ("rfp", "rfn"):
         for line in (F_LO, F_LO2):
-            amplitude = abs(tone(time, vector(data, side), line, start, 24 / F_LO))
+            amplitude = abs(tone(time, vector(data, side), line, start, span))
             delivered += amplitude ** 2 / (2 * TERMINATION)
     delivered_dbm = 10 * math.log10(delivered / 1e-3)
     figures = {"lo_at_rf_dbm": delivered_dbm, "lo_rf_db": LO2_AVAILABLE_DBM - delivered_dbm}
 
     gates = [vector(data, name) for name in GATES]
-    i_line = tone(time, gates[0] - gates[2], F_LO, start, 24 / F_LO)
-    q_line = tone(time, gates[1] - gates[3], F_LO, start, 24 / F_LO)
+    i_line = tone(time, gates[0] - gates[2], F_LO, start, span)
+    q_line = tone(time, gates[1] - gates[3], F_LO, start, span)
     figures["lo_phase_q_deg"] = math.degrees(np.angle(q_line / i_line))
     figures["gate_high_v"] = float(np.max(gates[0][time >= start]))
 

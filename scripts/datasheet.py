@@ -13,7 +13,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results_table import figures, required_figures  # noqa: E402
+from results_table import figures, replace_tail_section, required_figures, tail_section  # noqa: E402
 
 RUNS = Path("build/signoff/makring/spec")
 IQ_RUNS = Path("build/signoff/makring_iq/spec")
@@ -416,25 +416,10 @@ def iq_section():
     return lines
 
 
-def kept_iq_section():
-    """The I/Q section as it stands in the datasheet, or nothing before its first run."""
-    if not OUT.exists():
-        return []
-    lines = OUT.read_text().splitlines()
-    return lines[lines.index(IQ_TITLE) - 1:] if IQ_TITLE in lines else []
-
-
-def write_iq():
-    lines = OUT.read_text().splitlines()
-    if IQ_TITLE in lines:
-        lines = lines[:lines.index(IQ_TITLE) - 1]
-    OUT.write_text("\n".join(lines + iq_section()) + "\n")
-    return 0
-
-
 def main():
     if sys.argv[1:] == ["iq"]:
-        return write_iq()
+        replace_tail_section(OUT, IQ_TITLE, iq_section())
+        return 0
     rows, notes = electrical()
     lines = TEXT_HEAD.splitlines()
     lines += list_table(["Parameter", "Min", "Typ", "Max", "Limit", "Unit", "Source", "Note"], rows,
@@ -451,7 +436,7 @@ def main():
               f"folders of one whole ``signoff run`` of ``signoff/makring.toml`` (signoff {report['version']},",
               f"verdict {report['verdict']}, ended {ended.isoformat()}), the ``make two-tone`` run and the plots",
               "of ``make plots``."]
-    OUT.write_text("\n".join(lines + kept_iq_section()) + "\n")
+    OUT.write_text("\n".join(lines + tail_section(OUT, IQ_TITLE)) + "\n")
     return 0
 
 

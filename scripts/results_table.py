@@ -51,6 +51,23 @@ def required_figures(folder):
     return values
 
 
+def tail_section(path, title):
+    """The lines of a generated document from the blank line before the title to its end, or none
+    when the document or the title is missing."""
+    if not path.exists():
+        return []
+    lines = path.read_text().splitlines()
+    return lines[lines.index(title) - 1:] if title in lines else []
+
+
+def replace_tail_section(path, title, section):
+    """Writes the document with the section from the title to its end replaced, or appended."""
+    lines = path.read_text().splitlines()
+    if title in lines:
+        lines = lines[:lines.index(title) - 1]
+    path.write_text("\n".join(lines + section) + "\n")
+
+
 def run_folder(corner, row):
     """A run's folder name: the corner, then each parameter that the row sets (tt_early_1)."""
     return "_".join([corner] + [f"{name}_{value:g}" for name, value in row.get("at", {}).items()])
