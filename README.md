@@ -350,7 +350,8 @@ rhigh and the nSD it leaves out of rhigh.
 - makring_analog puts lo_buffer above the core and if_amp below it on the
   core's axis. DP and DN run straight down, 2 um each, and XP and XN jog
   0.54 um towards the axis in mirror image, 7.3 um each. RFP and RFN leave on
-  Metal5 to the left and right edges (RFN 32 um longer, about 2 fF). FAST,
+  Metal5 to the left and right edges. RFN's route is 32 um longer, and the
+  macro's extraction gives 22.1 fF on RFN against 17.7 fF on RFP. FAST,
   BOOST, EN and IBIAS come from four columns right of the blocks, away from
   the LO lines at the top, beside the VSS and VDD straps that join every
   block's Metal1 rails. Every port is labelled on metal in the top cell.
