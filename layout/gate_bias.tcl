@@ -1,53 +1,4 @@
-namespace eval gate_bias {}
-
-# HELPERS
-
-proc gate_bias::rect {layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    paint $layer
-}
-
-# One cut of via LEVEL at (x, y) with its two metal pads. The lower pad of a
-# Via1 is 0.26 um wide, so that it fits a diffusion strap without widening it.
-proc gate_bias::via {level x y} {
-    set lower metal$level
-    set upper metal[expr {$level + 1}]
-    set half [expr {$level == 1 ? 0.13 : 0.15}]
-    gate_bias::rect $lower [expr {$x - $half}] [expr {$y - 0.15}] [expr {$x + $half}] [expr {$y + 0.15}]
-    gate_bias::rect $upper [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    gate_bias::rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-# Stacked cuts from Metal FROM up to Metal TO. The inner pads are 0.4 um
-# square to meet the minimum metal area (0.144 um2).
-proc gate_bias::stack {x y from to} {
-    for {set level $from} {$level < $to} {incr level} {
-        gate_bias::via $level $x $y
-        if {$level > $from} {
-            gate_bias::rect metal$level [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-        }
-    }
-}
-
-# Tap of KIND (p or n) over a diffusion box, contacted and covered in Metal1
-proc gate_bias::tap {kind x0 y0 x1 y1} {
-    gate_bias::rect ${kind}sd $x0 $y0 $x1 $y1
-    gate_bias::rect metal1 $x0 $y0 $x1 $y1
-    gate_bias::rect ${kind}sc [expr {$x0 + 0.07}] [expr {$y0 + 0.07}] [expr {$x1 - 0.07}] [expr {$y1 - 0.07}]
-}
-
-# Metal1 from a diffusion strap at x down or up to a rail edge
-proc gate_bias::strap {x y0 y1} {
-    gate_bias::rect metal1 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] $y1
-}
-
-proc gate_bias::pin {name layer x0 y0 x1 y1} {
-    box ${x0}um ${y0}um ${x1}um ${y1}um
-    label $name c $layer
-    select area label
-    port make
-    select clear
-}
+axis_helpers gate_bias 0
 
 proc draw_gate_bias {} {
     set cell gate_bias
@@ -237,12 +188,12 @@ proc draw_gate_bias {} {
     gate_bias::rect metal3 12.25 6.0 19.81 6.3          ;# PGATE
 
     # PORTS
-    gate_bias::pin IBIAS metal3 39.2 3.35 39.6 3.65
-    gate_bias::pin EN metal3 39.2 4.85 39.6 5.15
-    gate_bias::pin BOOST metal3 39.2 3.95 39.6 4.25
-    gate_bias::pin VB metal3 0.0 34.9 0.4 35.9
-    gate_bias::pin VDD metal1 39.2 10.9 39.6 11.9
-    gate_bias::pin VSS metal1 39.2 0.2 39.6 0.5
+    gate_bias::pin IBIAS 1 metal3 39.2 3.35 39.6 3.65
+    gate_bias::pin EN 2 metal3 39.2 4.85 39.6 5.15
+    gate_bias::pin BOOST 3 metal3 39.2 3.95 39.6 4.25
+    gate_bias::pin VB 4 metal3 0.0 34.9 0.4 35.9
+    gate_bias::pin VDD 5 metal1 39.2 10.9 39.6 11.9
+    gate_bias::pin VSS 6 metal1 39.2 0.2 39.6 0.5
 
     return $cell
 }

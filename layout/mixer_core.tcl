@@ -3,17 +3,7 @@ foreach part {devices quad lo_final lo_coupling gate_bias} {
     source [file join $root $part.tcl]
 }
 
-namespace eval core {}
-
-proc core::rect {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-# Via of one 0.19 um cut (0.2 um for via1..via3 as the pieces draw them) centred on (x, y).
-proc core::cut {via x y} {
-    rect $via [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+axis_helpers core 0
 
 proc draw_mixer_core {} {
     draw_quad

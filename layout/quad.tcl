@@ -1,22 +1,8 @@
 # HELPERS
 
-namespace eval quad {
-    variable shift_x 0
-    variable shift_y 0
-}
-
-# The quad is drawn about its mirror axis at x = 0, and every shape is shifted
-# by (shift_x, shift_y) so that the lower-left corner of the cell lands on (0, 0).
-proc quad::rect {layer x1 y1 x2 y2} {
-    variable shift_x
-    variable shift_y
-    set left [expr {min($x1, $x2) + $shift_x}]
-    set right [expr {max($x1, $x2) + $shift_x}]
-    set bottom [expr {min($y1, $y2) + $shift_y}]
-    set top [expr {max($y1, $y2) + $shift_y}]
-    box values ${left}um ${bottom}um ${right}um ${top}um
-    paint $layer
-}
+# The quad is drawn about its mirror axis at x = 0, and every shape is shifted by (axis, base)
+# so that the lower-left corner of the cell lands on (0, 0).
+axis_helpers quad 0
 
 proc quad::cut {layer x y} {
     set half [expr {[dict get $sg13g2::ruleset via_size] / 2.0}]
@@ -24,7 +10,7 @@ proc quad::cut {layer x y} {
 }
 
 proc quad::pitch {} {
-    return [expr {0.13 + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
+    return [stripe_pitch 0.13]
 }
 
 proc quad::swap {names} {
@@ -32,10 +18,10 @@ proc quad::swap {names} {
 }
 
 proc quad::pin {name index layer x y} {
-    variable shift_x
-    variable shift_y
-    set x [expr {$x + $shift_x}]
-    set y [expr {$y + $shift_y}]
+    variable axis
+    variable base
+    set x [expr {$x + $axis}]
+    set y [expr {$y + $base}]
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     select area label
@@ -47,8 +33,8 @@ proc quad::pin {name index layer x y} {
 # A cell with gate contacts on top has gate_extension of poly below the
 # diffusion, and one with contacts at the bottom has the contact stack there.
 proc quad::device {cell instance center fingers diffusion_bottom contact_side} {
-    variable shift_x
-    variable shift_y
+    variable axis
+    variable base
     set rules $sg13g2::ruleset
     set end [expr {[dict get $rules diff_surround] + [dict get $rules contact_size] / 2.0}]
     if {$contact_side eq "top"} {
@@ -57,8 +43,8 @@ proc quad::device {cell instance center fingers diffusion_bottom contact_side} {
         set below [expr {[dict get $rules gate_to_polycont] + [dict get $rules poly_surround] \
             + [dict get $rules contact_size] / 2.0}]
     }
-    set x [expr {$center - $fingers * [pitch] / 2.0 - $end + $shift_x}]
-    set y [expr {$diffusion_bottom - $below + $shift_y}]
+    set x [expr {$center - $fingers * [pitch] / 2.0 - $end + $axis}]
+    set y [expr {$diffusion_bottom - $below + $base}]
     place quad $cell $instance [format %.3f $x] [format %.3f $y]
 }
 
@@ -106,8 +92,8 @@ proc draw_quad {} {
     set top_edge [expr {$band_bottom + 0.45}]
     set bottom_edge [expr {$top_edge - $resistor_length - 2 * $implant}]
     set side_edge [expr {$resistor_x + $resistor_width / 2.0 + $salicide_block}]
-    set quad::shift_x $side_edge
-    set quad::shift_y [expr {-$bottom_edge}]
+    set quad::axis $side_edge
+    set quad::base [expr {-$bottom_edge}]
 
     if {[cellname list exists quad] == 0} {
         cellname create quad
@@ -296,8 +282,8 @@ proc draw_quad {} {
         if {$side == -1} {
             set name XRN
         }
-        place quad $resistor $name [format %.3f [expr {$x - $resistor_width / 2.0 + $quad::shift_x}]] \
-            [format %.3f [expr {$poly_bottom + $quad::shift_y}]]
+        place quad $resistor $name [format %.3f [expr {$x - $resistor_width / 2.0 + $quad::axis}]] \
+            [format %.3f [expr {$poly_bottom + $quad::base}]]
 
         quad::rect metal1 [expr {$x - 0.23}] [expr {$lower_head - 0.145}] \
             [expr {$x + 0.23}] [expr {$lower_head + 0.145}]
