@@ -212,7 +212,7 @@ proc draw_makring_analog {} {
     # Two Metal3 straps joined to each block's Metal1 rails through via columns.
     macro::vline metal3 $vss_strap $bottom $top $strap_width
     macro::vline metal3 $vdd_strap $bottom $top $strap_width
-    foreach cell {mixer_core lo_buffer if_amp} {
+    foreach cell {mixer_core lo_buffer} {
         foreach {net strap} [list VSS $vss_strap VDD $vdd_strap] {
             # a rail thinner than 1 um widens to 1 um once it has left its cell
             set pin [macro::port_box $cell $net]
@@ -225,6 +225,35 @@ proc draw_makring_analog {} {
             macro::rect metal1 $x1 $y1 [expr {$x2 + 0.6}] $y2
             macro::rect metal1 [expr {$x2 + 0.4}] $low $strap_right $high
             macro::strap_tap $strap_left $low $strap_right $high
+        }
+    }
+
+    # The amplifier's supply pins are the edges of its TopMetal1 planes, which run on over the
+    # straps, so that the tail current meets no thin rail. VDD drops to its strap right there.
+    # VSS climbs on a wide TopMetal1 trunk beside the amplifier and meets its strap where the
+    # core is tapped: gate_bias's input diode is the tail mirror's reference, and the core's and
+    # buffer's currents in the strap below would otherwise put about 5 mV between the two.
+    set trunk_left 64.0
+    set core_tap [macro::port_box mixer_core VSS]
+    set joint_low [expr {[macro::centre_y $core_tap] - 0.95}]
+    set joint_high [expr {[macro::centre_y $core_tap] + 7.05}]     ;# room for about 90 cuts a level
+    foreach {net strap} [list VSS $vss_strap VDD $vdd_strap] {
+        lassign [macro::port_box if_amp $net] x1 y1 x2 y2
+        set strap_left [expr {$strap - $strap_width / 2.0}]
+        set strap_right [expr {$strap + $strap_width / 2.0}]
+        macro::rect metal6 $x1 $y1 $strap_right $y2
+        if {$net eq "VSS"} {
+            macro::rect metal6 $trunk_left $y1 $strap_right [expr {-$macro::channel / 2.0}]
+            macro::rect metal6 [expr {$strap_left - 2.5}] $y1 $strap_right [expr {$joint_high + 0.5}]
+            set y1 $joint_low
+            set y2 $joint_high
+        }
+        foreach layer {metal4 metal5} {
+            macro::rect $layer $strap_left $y1 $strap_right $y2
+        }
+        foreach via {via3 via4 via5} {
+            macro::rect $via [expr {$strap_left + 0.5}] [expr {$y1 + 0.4}] \
+                [expr {$strap_right - 0.5}] [expr {$y2 - 0.4}]
         }
     }
 
