@@ -8,7 +8,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
 .PHONY: all sequencer venv layout extracted rules test chain model logic flow two-tone signoff check plots datasheet blocks crossings crossings-iq iq-budget \
-	schematic-figures clean
+	schematic-figures rails clean
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
 
@@ -138,6 +138,13 @@ crossings: all
 	$(PYTHON) scripts/crossings.py config
 	$(PYTHON) scripts/crossings.py run
 	$(PYTHON) scripts/crossings.py report
+
+# supply drops of the drawn if_amp and what they cost, against the drawing of RAILS_BEFORE, outside
+# CI; writes doc/supply_drops.rst
+RAILS_BEFORE ?= 97350cf
+rails: all
+	$(PYTHON) scripts/rails.py run $(RAILS_BEFORE)
+	$(PYTHON) scripts/rails.py report
 
 # the I/Q mode's image rejection over ten seeds with mismatch in one group of blocks at a time,
 # outside CI; writes doc/iq_budget.rst
