@@ -537,3 +537,45 @@ I/Q mode: measurement
   test with a 30 ns settling over two IF periods reads 1.2 dB of imbalance
   and 10 degrees of phase error, and stays in as an expected failure. The
   benches measure once the outputs have settled.
+
+Model fault: stale extraction of the macro
+------------------------------------------
+
+The first ``input_coupling_unit`` entry of signoff/makring.toml rebuilt only
+if_amp's extraction. The model bench also runs the macro, whose extraction
+still held 31.6 um C_if plates, so sign-off refused the run as "not an
+extraction of this cell" and the row gave no value. The fault now rebuilds
+every drawn block (``make extracted``), and the model's IF amplifier gain
+falls to -7.5 dB at tt (``signoff run signoff/makring.toml --only faults``).
+
+if_amp layout: no gradient from Magic's resistance extraction
+-------------------------------------------------------------
+
+A first estimate of the supply drops through sign-off's RC extraction gave
+every bleed source 6.66 ohm from the pin within 0.1 ohm, with no gradient
+along an 88 um Metal1 rail, and so -0.013 mV of offset. Magic reads a
+substrate tap or an array of cuts back as one contact area, so a whole tapped
+or strapped rail became one node. scripts/rails.py now extracts the supply
+nets itself, with tests on rails of known resistance (tests/test_rails.py).
+
+if_amp layout: bleeds with an odd finger count a side
+-----------------------------------------------------
+
+Each side has 45 bleed fingers (13 on PBIAS, 32 on CTRL) with shared drain
+stripes, so a strictly mirrored common centroid cannot be drawn. Each end of
+the row is a one-finger drain (IFP left, IFN right), the two shared units at
+the edges of the PBIAS block go one to each side, and one unit trades sides,
+which puts the IFP and IFN finger centroids 0.18 um apart.
+
+if_amp layout: shared VSS strap between the tail and its reference
+------------------------------------------------------------------
+
+The first hookup of the redrawn amplifier met the macro's VSS strap about
+92 um below the core's tap, where gate_bias's input diode (the tail mirror's
+reference) is tied. The core's and LO buffer's current (0.60 / 0.73 /
+0.88 mA at ss_cold / tt / ff_hot) in those 2.70 ohm of strap would have put
+1.6 to 2.4 mV between the tail and its reference. The amplifier's VSS now
+climbs on its own TopMetal1 trunk and meets the strap at the core's tap.
+The first joint there was 1 um along the strap, about 1 ohm a via level. It
+is now 7.2 um long with about 60 cuts a level, 0.53 ohm for the whole VSS
+path.
