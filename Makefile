@@ -77,10 +77,10 @@ logic: sequencer
 flow: venv
 	signoff sim signoff/makring.toml flow
 
-# the model's polynomial against a two-tone run of the chain at typical, outside CI
+# the model's polynomial against two-tone runs of the chain at typical and slow-cold, outside CI
 two-tone: all
 	$(PYTHON) scripts/crossings.py config
-	signoff sim build/crossings/crossings.toml two_tone --corner tt --samples 0 --out build/two_tone
+	signoff sim build/crossings/crossings.toml two_tone --corner tt,ss_cold --samples 0 -j 2 --out build/two_tone
 
 signoff: all
 	signoff run signoff/makring.toml
@@ -88,26 +88,25 @@ signoff: all
 clean:
 	rm -rf build
 
-# what CI runs: build, unit tests, then every sign-off configuration whole
-# The I/Q mode's configuration runs first and alone, so that its benches have every core. The
-# others then run side by side, so that the drawn blocks' single-threaded DRC and LVS overlap the
-# long spec check of makring. Each log is printed whole when its run ends.
-FIRST_CONFIGS := signoff/makring_iq.toml
-CONFIGS := $(filter-out %.limits.toml $(FIRST_CONFIGS),$(wildcard signoff/*.toml))
-FIRST_RUNS := $(FIRST_CONFIGS:signoff/%.toml=signoff-%)
+# what CI runs: build, unit tests, then every sign-off configuration whole, all at once
+# signoff/makring.toml has the longest chain of runs (its spec check, then the model fault), so the
+# other configurations run at a lower priority and fill the cores around it. Each log is printed
+# whole when its run ends.
+LEAD_CONFIG := signoff/makring.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
-.PHONY: $(FIRST_RUNS) $(SIGNOFF_RUNS)
+.PHONY: $(SIGNOFF_RUNS)
 
 check: all
 	$(PYTHON) -m pytest -q tests
 	$(MAKE) --no-print-directory rules
 	@cat signoff/pending
-	@$(MAKE) --no-print-directory --output-sync=target -k $(FIRST_RUNS); first=$$?; \
-		$(MAKE) --no-print-directory --output-sync=target -j $(words $(CONFIGS)) $(SIGNOFF_RUNS) && exit $$first
+	@$(MAKE) --no-print-directory --output-sync=target -k -j $(words $(CONFIGS)) $(SIGNOFF_RUNS)
 
-$(FIRST_RUNS) $(SIGNOFF_RUNS): signoff-%:
+$(SIGNOFF_RUNS): signoff-%:
 	@mkdir -p build/logs
-	@start=$$(date +%s); signoff run signoff/$*.toml > build/logs/signoff-$*.log 2>&1; status=$$?; \
+	@start=$$(date +%s); $(if $(filter signoff/$*.toml,$(LEAD_CONFIG)),,nice -n 10) signoff run signoff/$*.toml \
+		> build/logs/signoff-$*.log 2>&1; status=$$?; \
 		echo "== signoff run signoff/$*.toml ($$(( $$(date +%s) - start )) s, exit $$status)"; \
 		cat build/logs/signoff-$*.log; exit $$status
 

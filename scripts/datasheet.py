@@ -18,7 +18,7 @@ from results_table import figures, replace_tail_section, required_figures, tail_
 RUNS = Path("build/signoff/makring/spec")
 IQ_RUNS = Path("build/signoff/makring_iq/spec")
 IQ_TITLE = "I/Q mode"
-TWO_TONE = Path("build/two_tone/spec/two_tone/tt")
+TWO_TONE = Path("build/two_tone/spec/two_tone")
 CORE_RUNS = Path("build/signoff/mixer_core/spec")
 OUT = Path("doc/datasheet.rst")
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -67,12 +67,14 @@ def electrical():
         "Available RF power at 1 dB gain drop, RF stepped from -40 to -6 dBm. Compress bench at the three "
         f"corners, and the compress_mismatch bench over ten fixed mismatch seeds at ss_cold "
         f"({min(points):.2f} to {max(points):.2f} dBm).")
-    tone = figures(TWO_TONE)
+    tone = {corner: required_figures(TWO_TONE / corner)["iip3_dbm"] for corner in ("tt", "ss_cold")}
     add("Input IP3, model (stretch)", "dBm", over_corners("model", "iip3_dbm"), ">= 0", "model",
         "Two tones 1 MHz apart, from the third-order polynomial fitted to the IF amplifier's block run, "
-        "the ring taken as linear. Model bench. A two-tone transistor run of the chain at tt (-25 dBm per "
-        f"tone, extracted macro, two_tone bench) gave {tone.get('iip3_dbm', float('nan')):.2f} dBm "
-        f"against the model's {values('model', 'tt')['iip3_dbm']:.2f} dBm.")
+        "the ring taken as linear. Model bench.")
+    add("Input IP3, two tones", "dBm", (None, tone["tt"], None), "", "extracted macro",
+        "Two tones at 2.400 and 2.401 GHz, -25 dBm each, from the IM3 products at the IF. two_tone bench "
+        f"(make two-tone) at tt, and {tone['ss_cold']:.2f} dBm at ss_cold against the model's "
+        f"{values('model', 'ss_cold')['iip3_dbm']:.2f} dBm.")
     leakage = seeds("leakage", "tt", "lo_rf_db")
     add("LO leakage at RF, below LO", "dB", (min(leakage), statistics.median(leakage), max(leakage)),
         ">= 35", "extracted macro",
