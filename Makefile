@@ -7,7 +7,7 @@ PYTHON := $(VENV)/bin/python
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export TMPDIR ?= /tmp
 
-.PHONY: all sequencer venv layout extracted rules test chain model logic flow two-tone signoff check plots datasheet blocks crossings crossings-iq iq-budget \
+.PHONY: all sequencer venv layout extracted rules test chain model logic flow two-tone signoff check plots datasheet blocks crossings crossings-iq iq-budget lo-range \
 	schematic-figures clean
 
 MAGICRC := $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc
@@ -138,6 +138,12 @@ crossings: all
 	$(PYTHON) scripts/crossings.py config
 	$(PYTHON) scripts/crossings.py run
 	$(PYTHON) scripts/crossings.py report
+
+# the lowest LO power that the extracted macro converts at each corner, and its gain at +6 dBm,
+# outside CI; writes doc/lo_range.rst
+lo-range: all
+	$(PYTHON) scripts/lo_range.py run
+	$(PYTHON) scripts/lo_range.py report
 
 # the I/Q mode's image rejection over ten seeds with mismatch in one group of blocks at a time,
 # outside CI; writes doc/iq_budget.rst

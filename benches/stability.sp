@@ -9,8 +9,9 @@ Vdd vdd 0 {vdd}
 * VOLTAGE INJECTION
 Xen_v en_v vdd 0 sg13g2_tiehi
 Xenb_v enb_v vdd 0 sg13g2_tielo
+Xreference_v vbp_v en_v enb_v vdd 0 lo_reference
 Rlo_v lo_v 0 50
-Xstage_v lo_v in_v fb_v out_v en_v enb_v vdd 0 lo_selfbias
+Xstage_v lo_v in_v fb_v out_v pg_v vbp_v enb_v vdd 0 lo_selfbias
 Vinj in_v fb_v dc 0 ac 1
 Xload_vn 0 out_v 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=2
 Xload_vp vdd out_v vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
@@ -19,8 +20,9 @@ Cwire_v out_v 0 2f
 * CURRENT INJECTION
 Xen_i en_i vdd 0 sg13g2_tiehi
 Xenb_i enb_i vdd 0 sg13g2_tielo
+Xreference_i vbp_i en_i enb_i vdd 0 lo_reference
 Rlo_i lo_i 0 50
-Xstage_i lo_i in_i fb_i out_i en_i enb_i vdd 0 lo_selfbias
+Xstage_i lo_i in_i fb_i out_i pg_i vbp_i enb_i vdd 0 lo_selfbias
 Vmeas fb_i in_i dc 0
 Iinj 0 in_i dc 0 ac 1
 Xload_in 0 out_i 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=2
@@ -66,23 +68,24 @@ Ecm_a cm_sum_a two ctrl_vo 0 1
 Hcm_b cm_w cm_sum_a Vcm_meas 1
 Ecm_u cm_u one cm_w 0 -1
 
-* TRIP CURRENT
-* A third copy with the loop closed. The B source multiplies its DC supply
-* current by a unit AC source, which turns the bias point into an AC figure.
+* STAGE CURRENT
+* A third copy with the loop closed, its reference on the common supply. The B source multiplies
+* the stage's DC supply current by a unit AC source, which turns the bias point into an AC figure.
 Xen_t en_t vdd 0 sg13g2_tiehi
 Xenb_t enb_t vdd 0 sg13g2_tielo
+Xreference_t vbp_t en_t enb_t vdd 0 lo_reference
 Vsup_t vdd vdd_t 0
 Rlo_t lo_t 0 50
-Xstage_t lo_t in_t in_t out_t en_t enb_t vdd_t 0 lo_selfbias
+Xstage_t lo_t in_t in_t out_t pg_t vbp_t enb_t vdd_t 0 lo_selfbias
 Xload_tn 0 out_t 0 0 sg13_lv_nmos w=1.2u l=0.13u ng=2
 Xload_tp vdd out_t vdd vdd sg13_lv_pmos w=2.4u l=0.13u ng=2
 Vunit unit 0 dc 0 ac 1
-Btrip trip 0 V=i(Vsup_t)*1e6*v(unit)
+Bstage stage 0 V=i(Vsup_t)*1e6*v(unit)
 
-.save v(u) v(w) v(trip) v(cm_u) v(cm_w)
+.save v(u) v(w) v(stage) v(cm_u) v(cm_w)
 .ac dec 20 1k 100g
 
-.meas ac trip_ua find vm(trip) at=10k
+.meas ac stage_ua find vm(stage) at=10k
 .meas ac u_low find vdb(u) at=10k
 .meas ac w_low find vdb(w) at=10k
 .meas ac loop_gain_db param='u_low-w_low'

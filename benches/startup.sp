@@ -32,12 +32,14 @@ Xtop rfp rfn lop lon ifp ifn ibias en fast boost vdd 0 makring_analog
 Xpins rfp rfn lop lon ifp ifn ibias 0 makring_pins
 
 .control
-save v(en) v(xtop.xbuffer.inp) v(xtop.xbuffer.inn) v(ifp) v(ifn)
+save v(en) v(xtop.xbuffer.inp) v(xtop.xbuffer.inn) v(xtop.xbuffer.pgp) v(xtop.xbuffer.pgn) v(ifp) v(ifn)
 tran 10p 150n 0 20p
 let enable = v(en)
 let input_p = v(xtop.xbuffer.inp)
 let input_n = v(xtop.xbuffer.inn)
+let gate_p = v(xtop.xbuffer.pgp)
+let gate_n = v(xtop.xbuffer.pgn)
 let output_cm = 0.5 * (v(ifp) + v(ifn))
-write startup.raw enable input_p input_n output_cm
+write startup.raw enable input_p input_n gate_p gate_n output_cm
 .endc
 .end

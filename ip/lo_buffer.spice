@@ -1,21 +1,40 @@
-.subckt lo_selfbias LO IN FB OUT EN ENB VDD VSS
+.subckt lo_selfbias LO IN FB OUT PG VBP ENB VDD VSS
 
 * INPUT COUPLING
-* C_in is kept large against the gate and the output node: that ratio, not R_f,
-* holds the loop phase margin at ss_cold.
+* The NMOS and PMOS gates are coupled apart. The NMOS gate settles at the Vgs that carries the
+* PMOS's current, so the stage current comes from VBP and not from VDD - Vtn - |Vtp|, which leaves
+* an inverter at its trip point with 3.5 uA at ss_cold.
 Xcin LO IN cap_cmim w=10u l=10u                  ; 150 fF, 448 ohm at 2.37 GHz
+Xcp LO PG cap_cmim w=10u l=10u
 
-* SHUNT FEEDBACK
+* BIAS
 Xrf OUT FB VSS rhigh w=0.5u l=15u                ; about 45 kohm, R_f*C_in near 7 ns
+Xrb VBP PG VSS rhigh w=0.5u l=15u
 
-* INVERTER
-Xp OUT IN HEAD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; trip near VDD/2
-Xn OUT IN FOOT VSS sg13_lv_nmos w=2u l=0.13u ng=2 ; trip current 40 uA (tt), 3.5 uA (ss_cold)
+* AMPLIFIER
+Xn OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; rests at 0.59 to 0.66 V, near the taper's trip
+Xp OUT PG HEAD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; twice the reference: 25, 45, 71 uA at ss, tt, ff
 
-* ENABLE SWITCHES
-Xhead HEAD ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; twice the inverter width
-Xfoot FOOT EN VSS VSS sg13_lv_nmos w=4u l=0.13u ng=4
+* POWER-DOWN
+* The header cuts the only supply path, and the clamp holds OUT, and through R_f the NMOS gate, at
+* VSS. The running LO then reaches only gates through C_in and C_p, so nothing conducts.
+Xhead HEAD ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; twice Xp, about 20 mV drop
+Xpd OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends lo_selfbias
+
+
+.subckt lo_reference VBP EN ENB VDD VSS
+
+* REPLICA OF THE STAGE PMOS
+* Header and diode at half the stage's widths, with the same 2 um fingers
+Xhead HEAD ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
+Xdiode VBP VBP HEAD VDD sg13_lv_pmos w=2u l=0.13u ng=1
+Xr VBP RB VSS rppd w=0.5u l=50u                   ; 26 kohm, 15 to 32 uA; rhigh would spread 4:1
+Xfoot RB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+
+* POWER-DOWN
+Xup VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds both stage PMOS off
+.ends lo_reference
 
 
 .subckt lo_buffer LOP LON EN DP DN VDD VSS
@@ -26,8 +45,9 @@ Xenp ENB EN VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1
 Xenn ENB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
 
 * SELF-BIASED INPUT STAGES
-Xfirstp LOP INP INP S1P EN ENB VDD VSS lo_selfbias
-Xfirstn LON INN INN S1N EN ENB VDD VSS lo_selfbias
+Xreference VBP EN ENB VDD VSS lo_reference
+Xfirstp LOP INP INP S1P PGP VBP ENB VDD VSS lo_selfbias
+Xfirstn LON INN INN S1N PGN VBP ENB VDD VSS lo_selfbias
 
 * TAPER STAGE 1
 * The self-biased stage, this stage and the latch are sized so that S1 and T1 still swing near the
@@ -51,7 +71,7 @@ Xhx HX ENB VDD VDD sg13_lv_pmos w=4.8u l=0.13u ng=2
 Xfx FX EN VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2
 
 * TAPER STAGE 2
-Xt2p_p DP T1P H2 VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 ; fan-out of 4 into lo_final
+Xt2p_p DP T1P H2 VDD sg13_lv_pmos w=3.2u l=0.13u ng=2 ; fan-out of 2.5 into lo_final
 Xt2p_n DP T1P F2 VSS sg13_lv_nmos w=1.6u l=0.13u ng=2
 Xt2n_p DN T1N H2 VDD sg13_lv_pmos w=3.2u l=0.13u ng=2
 Xt2n_n DN T1N F2 VSS sg13_lv_nmos w=1.6u l=0.13u ng=2

@@ -93,6 +93,36 @@ def macro(folder, vdd):
     return conversion(load(folder, "macro.raw"), vdd)
 
 
+def lo_range(folder, vdd, settle=20e-9):
+    """Gain and supply power over the last IF period of the short macro run at one LO level."""
+    data = load(folder, "lo_range.raw")
+    time = vector(data, "time")
+    stop = time[-1]
+    start = stop - IF_PERIOD
+    if start < settle:
+        raise MeasurementError(f"the run ends at {stop * 1e9:.1f} ns, before one IF period after settling")
+    if_tone = tone(time, vector(data, "if_diff"), F_IF, start, IF_PERIOD)
+    return {"if_peak_mv": abs(if_tone) * 1e3,
+            "gain_db": conversion_gain_db(if_tone, RF_DBM),
+            "power_mw": vdd * window_mean(time, vector(data, "supply_current"), start, stop) * 1e3}
+
+
+def lowest_converting(gains, floor):
+    """Lowest LO level of a sweep from which every higher level converts with at least floor dB of
+    gain, or None when the highest level does not. Every level must have a gain."""
+    if not gains:
+        raise MeasurementError("the LO sweep holds no level")
+    missing = sorted(level for level, gain in gains.items() if gain is None or not math.isfinite(gain))
+    if missing:
+        raise MeasurementError(f"no gain at LO levels {missing}")
+    lowest = None
+    for level in sorted(gains, reverse=True):
+        if gains[level] < floor:
+            break
+        lowest = level
+    return lowest
+
+
 def steps(time, amplitude, shortest):
     """(start, stop, amplitude) of each stretch of constant stimulus amplitude."""
     edges = np.nonzero(np.abs(np.diff(amplitude)) > 1e-9)[0]
@@ -239,8 +269,8 @@ def rising_edge(time, value, level):
 
 
 def startup(folder, vdd, band=0.02, cm_band=0.01):
-    """Time from EN rising until each first-stage input, and the IF output common mode,
-    averaged over one LO period, stay within their bands of their final values."""
+    """Time from EN rising until each first-stage NMOS and PMOS gate, and the IF output common
+    mode, averaged over one LO period, stay within their bands of their final values."""
     data = load(folder, "startup.raw")
     time = vector(data, "time")
     enable = rising_edge(time, vector(data, "enable"), vdd / 2)
@@ -264,7 +294,8 @@ def startup(folder, vdd, band=0.02, cm_band=0.01):
         return (settled - enable) * 1e9
 
     figures = {}
-    figures["settle_ns"] = worst_case([settled_after_enable(side, band) for side in ("input_p", "input_n")])
+    figures["settle_ns"] = worst_case([settled_after_enable(gate, band)
+                                       for gate in ("input_p", "input_n", "gate_p", "gate_n")])
     figures["cmfb_settle_ns"] = settled_after_enable("output_cm", cm_band)
     return figures
 
@@ -296,7 +327,7 @@ def worst_case(values):
     return max(values)
 
 
-BENCHES = {"chain": chain, "macro": macro, "compress": compress, "compress_mismatch": compress_mismatch,
+BENCHES = {"chain": chain, "macro": macro, "lo_range": lo_range, "compress": compress, "compress_mismatch": compress_mismatch,
            "leakage": leakage, "core": core, "wakeup": wakeup, "startup": startup, "two_tone": two_tone}
 
 

@@ -198,11 +198,12 @@ def imbalances(per_unit, first_swing, gate_swing):
     longer = kit["nmos_length"] / math.sqrt(fingers)
     final = model.trip_sigma(model.pelgrom_sigma(kit["nmos"], *circuit.device_size("lo_final.spice", "Xop_n")),
                              model.pelgrom_sigma(kit["pmos"], *circuit.device_size("lo_final.spice", "Xop_p")))
-    # The self-biased stage sits at its own trip point, so its offset only matters against the
-    # next inverter's trip point, which its slow output crosses.
+    # The self-biased stage rests at the Vgs that its NMOS needs for its PMOS's current, so both
+    # offsets move its output in full. That only matters against the next inverter's trip point,
+    # which its output crosses.
     taper = math.hypot(
-        model.trip_sigma(model.pelgrom_sigma(kit["nmos"], *circuit.device_size("lo_buffer.spice", "Xn")),
-                         model.pelgrom_sigma(kit["pmos"], *circuit.device_size("lo_buffer.spice", "Xp"))),
+        math.hypot(model.pelgrom_sigma(kit["nmos"], *circuit.device_size("lo_buffer.spice", "Xn")),
+                   model.pelgrom_sigma(kit["pmos"], *circuit.device_size("lo_buffer.spice", "Xp"))),
         model.trip_sigma(model.pelgrom_sigma(kit["nmos"], *circuit.device_size("lo_buffer.spice", "Xt1p_n")),
                          model.pelgrom_sigma(kit["pmos"], *circuit.device_size("lo_buffer.spice", "Xt1p_p"))))
     plate = kit["cap"] / math.sqrt(math.prod(circuit.device_size("lo_coupling.spice", "Xccp")) * 1e12)

@@ -53,6 +53,55 @@ def test_truncated_raw_fails_the_bench(tmp_path, monkeypatch):
     assert bench.main(["chain"]) == 1
 
 
+def lo_range_vectors(gain_db, stop=55e-9, points=22001):
+    """A run whose gain is 20 dB lower until 20 ns, as a stage that has not yet started would give."""
+    time = np.linspace(0, stop, points)
+    peak = bench.available_rms(bench.RF_DBM) * math.sqrt(2) * 10 ** (gain_db / 20)
+    envelope = np.where(time < 20e-9, 0.1, 1.0)
+    return {"time": time,
+            "if_diff": peak * envelope * np.sin(2 * np.pi * bench.F_IF * time),
+            "supply_current": np.where(time < 20e-9, 0.5e-3, 1.5e-3)}
+
+
+@pytest.mark.parametrize("gain_db", [9.0, 3.0])
+def test_lo_range_gain_over_the_last_if_period(tmp_path, gain_db):
+    write_raw(tmp_path / "lo_range.raw", lo_range_vectors(gain_db))
+    figures = bench.lo_range(tmp_path, 1.2)
+    assert figures["gain_db"] == pytest.approx(gain_db, abs=0.05)
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-3)
+
+
+def test_lo_range_run_too_short_for_its_window_fails(tmp_path):
+    write_raw(tmp_path / "lo_range.raw", lo_range_vectors(9.0, stop=45e-9, points=18001))
+    with pytest.raises(bench.MeasurementError, match="before one IF period"):
+        bench.lo_range(tmp_path, 1.2)
+
+
+def test_lo_range_truncated_raw_fails_the_bench(tmp_path, monkeypatch):
+    write_raw(tmp_path / "lo_range.raw", lo_range_vectors(9.0))
+    content = (tmp_path / "lo_range.raw").read_bytes()
+    (tmp_path / "lo_range.raw").write_bytes(content[:len(content) // 3])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    assert bench.main(["lo_range"]) == 1
+
+
+@pytest.mark.parametrize("gains, lowest", [
+    ({-8.0: 2.0, -7.0: 7.0, -6.0: 8.0, 6.0: 9.0}, -7.0),
+    ({6.0: 9.0, -6.0: 8.0, -7.0: 7.0, -8.0: 2.0}, -7.0),
+    ({-10.0: 7.0, -9.0: 3.0, -8.0: 7.0, 6.0: 8.0}, -8.0),
+    ({-6.0: 9.0, 6.0: 5.9}, None),
+])
+def test_lowest_converting_lo_level(gains, lowest):
+    assert bench.lowest_converting(gains, 6.0) == lowest
+
+
+@pytest.mark.parametrize("gains", [{}, {-6.0: 8.0, 0.0: None}, {-6.0: float("nan"), 0.0: 8.0}])
+def test_lowest_converting_needs_every_level(gains):
+    with pytest.raises(bench.MeasurementError):
+        bench.lowest_converting(gains, 6.0)
+
+
 def test_missing_raw_fails_the_bench(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
@@ -106,7 +155,7 @@ def test_compression_steps(tmp_path):
     assert figures["tail_vds_margin_mv"] == pytest.approx(120.0)
 
 
-def startup_vectors(input_tau, cm_tau, stop=150e-9, points=150001):
+def startup_vectors(input_tau, cm_tau, gate_tau=1e-9, stop=150e-9, points=150001):
     time = np.linspace(0, stop, points)
     after = np.clip(time - 10e-9, 0, None)
     lo = 0.05 * np.sin(2 * np.pi * bench.F_LO * time)
@@ -115,6 +164,8 @@ def startup_vectors(input_tau, cm_tau, stop=150e-9, points=150001):
         "enable": np.where(time < 10e-9, 0.0, 1.2),
         "input_p": 0.6 * (1 - np.exp(-after / input_tau)) + lo,
         "input_n": 0.6 * (1 - np.exp(-after / input_tau)) - lo,
+        "gate_p": 1.2 - 0.6 * (1 - np.exp(-after / gate_tau)) + lo,
+        "gate_n": 1.2 - 0.6 * (1 - np.exp(-after / gate_tau)) - lo,
         "output_cm": 0.8 + 0.4 * np.exp(-after / cm_tau),
     }
 
@@ -127,6 +178,16 @@ def test_startup_settling_of_each_signal(tmp_path, input_tau, cm_tau):
     period_ns = 1e9 / bench.F_LO
     assert figures["settle_ns"] == pytest.approx(input_tau * 1e9 * math.log(0.6 / 0.02), abs=period_ns)
     assert figures["cmfb_settle_ns"] == pytest.approx(cm_tau * 1e9 * math.log(0.4 / 0.01), abs=period_ns)
+
+
+@pytest.mark.parametrize("input_tau, gate_tau", [(2e-9, 6e-9), (6e-9, 2e-9)])
+def test_startup_takes_the_slower_of_the_stage_gates(tmp_path, input_tau, gate_tau):
+    write_raw(tmp_path / "startup.raw", startup_vectors(input_tau, 2e-9, gate_tau))
+    figures = bench.startup(tmp_path, 1.2)
+    period_ns = 1e9 / bench.F_LO
+    slower = max(input_tau, gate_tau)
+    assert figures["settle_ns"] == pytest.approx(slower * 1e9 * math.log(0.6 / 0.02), abs=period_ns)
+    assert figures["gate_p_final_v"] == pytest.approx(0.6, abs=0.01)
 
 
 def test_startup_without_settling_fails(tmp_path):
