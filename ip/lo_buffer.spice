@@ -1,39 +1,43 @@
 .subckt lo_selfbias LO IN FB OUT PG VBP ENB VDD VSS
 
 * INPUT COUPLING
-* The NMOS and PMOS gates are coupled apart. The NMOS gate settles at the Vgs that carries the
-* PMOS's current, so the stage current comes from VBP and not from VDD - Vtn - |Vtp|, which leaves
-* an inverter at its trip point with 3.5 uA at ss_cold.
+* The NMOS and PMOS gates are coupled apart. The NMOS gate settles through R_f at the Vgs that
+* carries the PMOS's current, so the stage current is set by VBP and not by VDD - Vtn - |Vtp|, which
+* leaves an inverter at its trip point with 3.5 uA at ss_cold.
 Xcin LO IN cap_cmim w=10u l=10u                  ; 150 fF, 448 ohm at 2.37 GHz
-Xcp LO PG cap_cmim w=10u l=10u
+Xcp LO PG cap_cmim w=10u l=10u                   ; as C_in, so both gates get the same LO
 
 * BIAS
 Xrf OUT FB VSS rhigh w=0.5u l=15u                ; about 45 kohm, R_f*C_in near 7 ns
-Xrb VBP PG VSS rhigh w=0.5u l=15u
+Xrb VBP PG VSS rhigh w=0.5u l=15u                ; as R_f, so PG settles with IN at wake-up
 
 * AMPLIFIER
-Xn OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; rests at 0.59 to 0.66 V, near the taper's trip
+Xn OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; rests near 0.6 V, close to the taper's trip
 Xp OUT PG HEAD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; twice the reference: 25, 45, 71 uA at ss, tt, ff
 
 * POWER-DOWN
 * The header cuts the only supply path, and the clamp holds OUT, and through R_f the NMOS gate, at
-* VSS. The running LO then reaches only gates through C_in and C_p, so nothing conducts.
-Xhead HEAD ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; twice Xp, about 20 mV drop
-Xpd OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
+* VSS. Both gates then rest at VSS with the LO riding on them, and the LO drives no junction and no
+* path to the supply.
+Xhead HEAD ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; twice Xp, 8 to 13 mV drop
+Xpd OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum, to load S1 little
 .ends lo_selfbias
 
 
 .subckt lo_reference VBP EN ENB VDD VSS
 
 * REPLICA OF THE STAGE PMOS
-* Header and diode at half the stage's widths, with the same 2 um fingers
+* Header and diode at half the stage's widths, in the stage's 2 um fingers, so the header drops
+* match and each stage carries twice the reference current.
 Xhead HEAD ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 Xdiode VBP VBP HEAD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-Xr VBP RB VSS rppd w=0.5u l=50u                   ; 26 kohm, 15 to 32 uA; rhigh would spread 4:1
-Xfoot RB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1
+Xr VBP RB VSS rppd w=0.5u l=50u                   ; 26 kohm, 15 to 32 uA; rhigh gave the stages 20 to 86 uA
+Xfoot RB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; 13 to 23 mV drop
 
 * POWER-DOWN
-Xup VBP EN VDD VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 ; holds both stage PMOS off
+* Holding both stage PMOS gates at VSS keeps each gate oxide within the LO peak. Held at VDD they
+* would see VDD plus the peak against a clamped drain (2.2 V at +6 dBm, ff_hot).
+Xdown VBP ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1
 .ends lo_reference
 
 

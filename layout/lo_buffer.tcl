@@ -81,7 +81,6 @@ proc draw_lo_buffer {} {
     set header_p [make_device sg13_lv_pmos w 2.4 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
     set stage_head [make_device sg13_lv_pmos w 2.0 l 0.13 nf 4 topc 0 botc 1 conn_gates 1 {*}$plain]
     set header2_p [make_device sg13_lv_pmos w 3.2 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
-    set pullup_p [make_device sg13_lv_pmos w 0.5 l 0.13 nf 1 topc 0 botc 1 {*}$plain]
     set capacitor [make_device cap_cmim w 10 l 10 doports 0]
     set resistor [make_device rhigh w 0.5 l 15 bar 0 guard 0 vias 0 doports 0]
     set reference_resistor [make_device rppd w 0.5 l 12.5 bar 0 guard 0 vias 0 doports 0]
@@ -106,6 +105,7 @@ proc draw_lo_buffer {} {
     lo_buffer::device_pair $footer2_n Xf2 14.52 2.0 1.6 top
     lo_buffer::device $enable_n Xenn 15.89 2.6 1.0 top
     lo_buffer::device $enable_n Xreference_foot 17.6 2.6 1.0 top
+    lo_buffer::device $clamp_n Xreference_down 20.255 3.1 0.5 top
     lo_buffer::device $header_p Xhx 0.0 6.5 2.4 bottom
     lo_buffer::device_pair $latch_p Xlatch_p 1.68 6.5 0.6 bottom
     lo_buffer::device_pair $taper1_p Xt1_p 3.34 6.5 1.2 bottom
@@ -117,7 +117,6 @@ proc draw_lo_buffer {} {
     lo_buffer::device $enable_p Xenp 15.89 6.5 2.0 bottom
     lo_buffer::device $stage_p Xreference_head 17.6 6.5 2.0 bottom
     lo_buffer::device $enable_p Xreference_diode 19.3 6.5 2.0 bottom
-    lo_buffer::device $pullup_p Xreference_up 20.8 6.5 0.5 bottom
 
     # R_f stands in the gap with its lower end (S1) and rises to C_in, whose
     # bottom plate (IN) on Metal5 lies over the upper part of the cell. C_p
@@ -141,19 +140,19 @@ proc draw_lo_buffer {} {
 
     # RAILS, TIES AND WELLS
     # The well is cut where R_f passes, and each part has its own tap.
-    lo_buffer::rect metal1 -15.57 0.0 21.7 1.0
-    lo_buffer::rect psd -15.42 0.15 21.55 0.85
-    lo_buffer::rect psc -15.35 0.22 21.48 0.78
-    lo_buffer::rect metal1 -15.57 10.1 21.7 11.3
+    lo_buffer::rect metal1 -15.57 0.0 21.2 1.0
+    lo_buffer::rect psd -15.42 0.15 21.05 0.85
+    lo_buffer::rect psc -15.35 0.22 20.98 0.78
+    lo_buffer::rect metal1 -15.57 10.1 21.2 11.3
     lo_buffer::rect nwell -7.63 6.15 7.63 11.55
     lo_buffer::rect nwell -15.52 6.15 -9.27 11.55
-    lo_buffer::rect nwell 9.27 6.15 21.6 11.55
+    lo_buffer::rect nwell 9.27 6.15 21.1 11.55
     lo_buffer::rect nsd -7.33 10.2 7.33 11.2
     lo_buffer::rect nsc -7.26 10.27 7.26 11.13
     lo_buffer::rect nsd -15.17 10.2 -9.57 11.2
     lo_buffer::rect nsc -15.1 10.27 -9.64 11.13
-    lo_buffer::rect nsd 9.57 10.2 21.25 11.2
-    lo_buffer::rect nsc 9.64 10.27 21.18 11.13
+    lo_buffer::rect nsd 9.57 10.2 20.8 11.2
+    lo_buffer::rect nsc 9.64 10.27 20.73 11.13
 
     # NMOS SOURCES
     # To the rail, or down to their Metal2 track below the row.
@@ -170,6 +169,7 @@ proc draw_lo_buffer {} {
     }
     lo_buffer::strap 15.635 1.0 2.7
     lo_buffer::strap 17.855 1.0 2.7
+    lo_buffer::strap 20.51 1.0 3.2
     lo_buffer::strap 0.0 2.35 2.5
     foreach {x y1 y2} {1.17 2.35 3.5 2.19 2.35 3.5 2.83 1.8 3.1 3.85 1.8 3.1 4.49 1.25 2.9 5.51 1.25 2.9
             10.26 1.8 2.5 14.52 1.25 2.1} {
@@ -318,19 +318,20 @@ proc draw_lo_buffer {} {
     lo_buffer::rect metal1 -13.23 11.6 20.15 11.9
 
     # REFERENCE
-    # The header's drain (HEAD) reaches the diode's source on Metal2, the diode
-    # and the pull-up share VBP on Metal1, which rises on Metal2 past the rail.
-    # The resistor's far end (RB) comes down to the footer on Metal3.
+    # The header's drain (HEAD) reaches the diode's source on Metal2. VBP runs
+    # on Metal2 from the pull-down's drain past the diode, where the diode's
+    # gate and drain join it, up past the rail. The resistor's far end (RB)
+    # comes down to the footer on Metal3.
     lo_buffer::cut via1 17.6 7.35
     lo_buffer::cut via1 19.045 7.35
     lo_buffer::rect metal2 17.45 7.2 19.2 7.5
     lo_buffer::rect metal1 19.17 6.2 19.685 6.36
     lo_buffer::rect metal1 19.425 6.2 19.685 6.9
-    lo_buffer::rect metal1 19.425 6.6 20.675 6.9
+    lo_buffer::rect metal1 19.425 6.6 20.2 6.9
     lo_buffer::stack 20.0 6.75 1 2
-    lo_buffer::rect metal2 19.85 6.55 20.15 11.9
+    lo_buffer::rect metal2 19.85 3.15 20.15 11.9
+    lo_buffer::cut via1 20.0 3.35
     lo_buffer::cut via1 20.0 11.75
-    lo_buffer::strap 21.055 6.9 10.1
     lo_buffer::rect metal1 17.215 2.9 17.475 3.5
     lo_buffer::cut via1 17.345 3.1
     lo_buffer::rect metal2 16.6 2.95 17.5 3.25
@@ -347,8 +348,8 @@ proc draw_lo_buffer {} {
     # EN AND ENB
     # Both run on Metal4 over the rows, away from the LO tracks in the gap,
     # and reach each footer and header gate through a short spur. The clamps
-    # take ENB down to their gates, and the reference's pull-up takes EN up.
-    # EN leaves at the right edge.
+    # and the reference's pull-down take ENB down to their gates. EN leaves at
+    # the right edge.
     foreach x {0.0 -10.26 10.26 -14.52 14.52 17.6} {
         lo_buffer::rect metal1 [expr {$x - 0.15}] 3.74 [expr {$x + 0.15}] 4.07
         lo_buffer::stack $x 3.92 1 4
@@ -364,11 +365,11 @@ proc draw_lo_buffer {} {
         lo_buffer::stack $x 3.92 1 4
         lo_buffer::rect metal4 [expr {$x - 0.15}] 3.72 [expr {$x + 0.15}] 7.9
     }
-    lo_buffer::rect metal1 20.65 5.79 20.95 6.36
-    lo_buffer::stack 20.8 5.94 1 4
-    lo_buffer::rect metal4 20.65 2.0 20.95 6.14
-    lo_buffer::rect metal4 -14.72 2.0 21.7 2.3        ;# EN
-    lo_buffer::rect metal4 -14.72 7.6 17.75 7.9       ;# ENB
+    lo_buffer::rect metal1 20.105 3.74 20.9 4.07
+    lo_buffer::stack 20.75 3.92 1 4
+    lo_buffer::rect metal4 20.6 3.72 20.9 7.9
+    lo_buffer::rect metal4 -14.72 2.0 21.2 2.3        ;# EN
+    lo_buffer::rect metal4 -14.72 7.6 20.9 7.9        ;# ENB
     lo_buffer::cut via3 16.145 7.75
     lo_buffer::cut via1 15.89 3.92
     lo_buffer::rect metal2 14.52 3.77 16.04 4.07
@@ -381,9 +382,9 @@ proc draw_lo_buffer {} {
     # PORTS, in the order of the schematic
     lo_buffer::pin LOP 1 metal6 -7.4 32.8 -5.4 33.2
     lo_buffer::pin LON 2 metal6 5.4 32.8 7.4 33.2
-    lo_buffer::pin EN 3 metal4 21.3 2.0 21.7 2.3
+    lo_buffer::pin EN 3 metal4 20.8 2.0 21.2 2.3
     lo_buffer::pin DP 4 metal3 -5.15 0.0 -4.85 0.3
     lo_buffer::pin DN 5 metal3 4.85 0.0 5.15 0.3
-    lo_buffer::pin VDD 6 metal1 21.3 10.1 21.7 11.3
-    lo_buffer::pin VSS 7 metal1 21.3 0.0 21.7 1.0
+    lo_buffer::pin VDD 6 metal1 20.8 10.1 21.2 11.3
+    lo_buffer::pin VSS 7 metal1 20.8 0.0 21.2 1.0
 }
