@@ -13,11 +13,12 @@ none, in ``benches/if_rails.sp`` (gain from XP-XN to IFP-IFN at 30 MHz into the 
 of IFP-IFN). "Bleed" is the drop at the IFP CTRL bleeds less that at the IFN ones, "tail" the
 rise of the tail's sources above the strap.
 
-``before`` is the first drawing (git revision 97350cf), with both supply pins on Metal1 at
-one edge. Its wiring met the VSS strap beside the cell, about 92 um below the core's tap, whose diode is the tail
-mirror's reference, and the current of the core and the LO buffer in that stretch of strap is not
-in its figures. ``after`` is the redraw, with interleaved bleeds and supply planes, whose VSS
-meets the strap at the core's tap.
+Each drawing is simulated on the schematic that it was drawn for. ``before`` is the first
+drawing (git revision 97350cf), with both supply pins on Metal1 at one edge. Its wiring met the VSS strap
+beside the cell, about 92 um below the core's tap, whose diode is the tail mirror's reference,
+and the current of the core and the LO buffer in that stretch of strap is not in its figures.
+``after`` is the present drawing, with the source-degenerated pair, interleaved bleeds and
+supply planes, whose VSS meets the strap at the core's tap.
 
 .. list-table::
    :header-rows: 1
@@ -48,20 +49,20 @@ meets the strap at the core's tap.
      - 7.84
    * - after
      - tt
+     - -0.003
+     - -0.015
      - -0.001
-     - -0.027
-     - -0.001
-     - 0.52
+     - 0.53
    * - after
      - ss_cold
-     - -0.001
-     - -0.028
-     - -0.001
-     - 0.46
+     - -0.002
+     - -0.014
+     - -0.000
+     - 0.47
    * - after
      - ff_hot
-     - -0.002
-     - -0.026
+     - -0.003
+     - -0.016
      - -0.001
      - 0.57
 

@@ -48,25 +48,33 @@ XFNN GN FAST CM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XFPN GN FASTB CM VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * PAIR
-XM1 IFN GP TAIL VSS sg13_lv_nmos w=9.6u l=0.18u ng=8 ; 35 uA per finger
-XM2 IFP GN TAIL VSS sg13_lv_nmos w=9.6u l=0.18u ng=8
+* Wide enough to sit near weak inversion, so that gm is about 1.4 times 1/R_s and the degeneration,
+* not the pair, sets the gain and the linear range.
+XM1 IFN GP SP VSS sg13_lv_nmos w=115.2u l=0.18u ng=48 ; 5.8 uA per finger
+XM2 IFP GN SN VSS sg13_lv_nmos w=115.2u l=0.18u ng=48
+
+* SOURCE DEGENERATION
+XRDP SP TAIL VSS rppd w=4u l=2.4u ; 173 ohm, 48 mV at 280 uA
+XRDN SN TAIL VSS rppd w=4u l=2.4u
 
 * LOADS
-XRLP VDD IFP VSS rppd w=2u l=53.6u ; 7 kohm
-XRLN VDD IFN VSS rppd w=2u l=53.6u
+XRLP VDD IFP VSS rppd w=2u l=26u ; 3.4 kohm
+XRLN VDD IFN VSS rppd w=2u l=26u
 
 * LOAD BLEED
-* PMOS sources carry three quarters of the pair current, so the loads can be 7 kohm with only 0.4 V across them.
+* PMOS sources carry half the pair current, so the loads can be 3.4 kohm with 0.46 V across them.
 * The common-mode loop sets most of it through CTRL. The fixed part from PBIAS centres the loop at tt.
-XPBP IFP PBIAS VDD VDD sg13_lv_pmos w=13u l=0.5u ng=13 ; 65 uA
-XPBN IFN PBIAS VDD VDD sg13_lv_pmos w=13u l=0.5u ng=13
-XPCP IFP CTRL VDD VDD sg13_lv_pmos w=32u l=0.5u ng=32 ; 160 uA, twice the loop's diode
-XPCN IFN CTRL VDD VDD sg13_lv_pmos w=32u l=0.5u ng=32
+XPBP IFP PBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=5 ; 25 uA
+XPBN IFN PBIAS VDD VDD sg13_lv_pmos w=5u l=0.5u ng=5
+XPCP IFP CTRL VDD VDD sg13_lv_pmos w=24u l=0.5u ng=24 ; 120 uA, 1.5 times the loop's diode
+XPCN IFN CTRL VDD VDD sg13_lv_pmos w=24u l=0.5u ng=24
 
 * COMMON-MODE REPLICA
-XPRS CM PBIAS VDD VDD sg13_lv_pmos w=7u l=0.5u ng=7 ; 35 uA, one pair finger
-XMPR CM CM SREP VSS sg13_lv_nmos w=1.2u l=0.18u ng=1
-XRS SREP VSS VSS rppd w=1u l=27.5u ; 7.1 kohm, 0.25 V for the tail
+* An eighth of one side of the pair with its degeneration, on top of the tail's V_DS.
+XPRS CM PBIAS VDD VDD sg13_lv_pmos w=7u l=0.5u ng=7 ; 35 uA
+XMPR CM CM SDEG VSS sg13_lv_nmos w=14.4u l=0.18u ng=6
+XRDR SDEG SREP VSS rppd w=0.5u l=2.4u ; 8 R_s, an eighth of the width
+XRS SREP VSS VSS rppd w=1u l=31u ; 8 kohm, 0.28 V for the tail
 XCMD CM ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pair gates to VSS in power-down, cuts leakage at ff_hot
 
 * PRE-CHARGE
@@ -74,8 +82,9 @@ XCMD CM ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pair gates to VSS in powe
 * so CM is close to final when BOOST falls.
 XBPS BTOP PBIAS VDD VDD sg13_lv_pmos w=42u l=0.5u ng=42 ; 210 uA
 XBSW CM BOOSTB BTOP VDD sg13_lv_pmos w=10u l=0.13u ng=2
-XBPR CM CM SBST VSS sg13_lv_nmos w=7.2u l=0.18u ng=6
-XBRS SBST BRET VSS rppd w=2u l=9.2u ; 1.2 kohm
+XBPR CM CM SBDEG VSS sg13_lv_nmos w=86.4u l=0.18u ng=36
+XBRD SBDEG SBST VSS rppd w=3u l=2.4u
+XBRS SBST BRET VSS rppd w=2u l=10.1u ; 1.3 kohm
 XBNS BRET BOOST VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .ends if_stage
 
@@ -91,10 +100,10 @@ XCFP IFP SENSE cap_cmim w=5.8u l=5.8u ; 50 fF
 XCFN IFN SENSE cap_cmim w=5.8u l=5.8u
 
 * REFERENCE
-* VREF is a third of VDD below VDD, so the loads' drop follows the supply. That keeps the bleeds
-* in saturation at 1.32 V and the pair out of triode at 1.08 V.
+* VREF sits 0.385 VDD below VDD, so the loads' drop follows the supply. That splits the headroom
+* at 1.08 V evenly between the bleeds and the degenerated pair.
 XMVS VTOP ENB VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 ; VREF at VSS in power-down
-XRVT VTOP VREF VSS rppd w=0.5u l=60u ; 31 kohm units, 13 uA
+XRVT VTOP VREF VSS rppd w=0.5u l=75u ; 39 kohm over two 31 kohm units, 11 uA
 XRVM VREF VMID VSS rppd w=0.5u l=60u
 XRVB VMID VSS VSS rppd w=0.5u l=60u
 

@@ -12,28 +12,41 @@ namespace eval if_amp {
 
     # SIZES
     # Finger width and length (um) and finger count of each group as drawn
-    variable pair_width 1.2
+    variable pair_width 2.4
     variable pair_length 0.18
-    variable pair_units {A B B A A B B A}       ;# two fingers each, XM1 (A) and XM2 (B)
+    variable pair_unit_fingers 2
+    # left half of the pair row from its end to the axis, XM1 (A) and XM2 (B); the right half is
+    # its mirror image with A and B exchanged
+    variable pair_units {A B B A A B B A A B B A A B B A A B B A A B B A}
+    variable replica_fingers 6                  ;# XMPR
+    variable boost_replica_fingers 36           ;# XBPR
     variable tail_width 2.0
     variable tail_length 0.5
     variable tail_fingers 61                    ;# XMT
     variable cmfb_tail_fingers 16               ;# XMCT
     variable bleed_width 1.0
     variable bleed_length 0.5
-    variable fixed_bleed_fingers 13             ;# XPBP, XPBN on PBIAS
-    variable trimmed_bleed_fingers 32           ;# XPCP, XPCN on CTRL
+    variable fixed_bleed_fingers 5              ;# XPBP, XPBN on PBIAS
+    variable trimmed_bleed_fingers 24           ;# XPCP, XPCN on CTRL
 
     # resistor width and length of one segment (um), and segments in series
-    variable load_resistor {2 26.8 2}
+    variable load_resistor {2 13 2}
     variable input_resistor {0.5 24.5 4}
     variable sense_resistor {0.5 17.5 2}
-    variable reference_resistor {0.5 30 2}      ;# each of XRVT, XRVM, XRVB
-    variable replica_resistor {1 13.75 2}
-    variable boost_resistor {2 4.6 2}
+    variable degeneration_resistor {4 2.4 1}    ;# XRDP, XRDN
+    variable replica_degeneration {0.5 2.4 1}   ;# XRDR
+    variable boost_degeneration {3 2.4 1}       ;# XBRD
+    variable replica_resistor {1 15.5 2}
+    variable boost_resistor {2 5.05 2}
+    # reference chain in equal segments, from VSS: XRVB, XRVM, XRVT
+    variable reference_segment {0.5 15}
+    variable reference_segments {4 4 5}
 
     # FLOOR PLAN
     variable resistor_bottom 37.0
+    variable pair_bottom 23.6
+    variable degeneration_bottom 28.3
+    variable upper_bottom 28.8                  ;# error pair and XBPR, above the pair's gate tracks
     variable vdd_plane {0.4 10.9}               ;# Metal4 to TopMetal1 over the PMOS rows
     variable vss_plane {12.6 27.4}              ;# the same over the NMOS rows
     variable vdd_rails {{0.4 1.4} {6.45 7.45}}
@@ -47,8 +60,9 @@ foreach part {if_bleed if_logic if_pair if_cmfb if_input} {
 # RESISTORS
 # Every resistor lies under the C_if plates in series segments at the x given in PLACES, all with
 # their lower heads on resistor_bottom. Neighbours are joined alternately at the top and at the
-# bottom, so both ends of an even chain face down, and those two heads are covered in Metal1.
-# SIZE is {width length segments}, and a chain may hold several resistors of that size.
+# bottom, so both ends of an even chain face down and the last end of an odd one faces up. The
+# two end heads are covered in Metal1. SIZE is {width length segments}, and a chain may hold
+# several resistors of that size.
 proc if_amp::resistor_chain {cell name size places} {
     variable resistor_bottom
     lassign $size width length segments
@@ -70,9 +84,20 @@ proc if_amp::resistor_chain {cell name size places} {
         set y [expr {$y == $top ? $head : $top}]
     }
     set cover [expr {max(0.23, $half)}]
-    foreach x [list [lindex $places 0] [lindex $places end]] {
-        rect metal1 [expr {$x - $cover}] [expr {$head - 0.175}] [expr {$x + $cover}] [expr {$head + 0.175}]
+    set last [expr {[llength $places] % 2 ? $top : $head}]
+    foreach x [list [lindex $places 0] [lindex $places end]] y [list $head $last] {
+        rect metal1 [expr {$x - $cover}] [expr {$y - 0.175}] [expr {$x + $cover}] [expr {$y + 0.175}]
     }
+}
+
+# Via of LEVEL as a bar of cuts centred on (x, y), LENGTH um of cut area along x, with its metal
+# pads. Used where a path carries the pair's or the tail's current.
+proc if_amp::via_bar {level x y length} {
+    set half [expr {$length / 2.0}]
+    foreach layer [list metal$level metal[expr {$level + 1}]] {
+        rect $layer [expr {$x - $half - 0.08}] [expr {$y - 0.15}] [expr {$x + $half + 0.08}] [expr {$y + 0.15}]
+    }
+    rect via$level [expr {$x - $half}] [expr {$y - 0.1}] [expr {$x + $half}] [expr {$y + 0.1}]
 }
 
 # SUPPLIES
@@ -141,10 +166,12 @@ proc draw_if_amp {} {
     if_amp::draw_logic
     if_amp::draw_mirror_row
     if_amp::draw_pair
+    if_amp::draw_replicas
     if_amp::draw_error_amplifier
 
     # PASSIVES AND THEIR NETS
     if_amp::draw_loads
+    if_amp::draw_degeneration
     if_amp::draw_replica_resistors
     if_amp::draw_input
     if_amp::draw_cmfb_passives

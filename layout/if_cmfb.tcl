@@ -1,9 +1,9 @@
 # ERROR AMPLIFIER
 # XPCH in the PBIAS row, XMVS and the diodes at the left of the logic PMOS row, XMCS (A) and
-# XMCR (B) in the pair row left of the pair, in the pair's pattern on CTAIL. XMCT is drawn with
-# the tail.
+# XMCR (B) above the pair's left half, in units ABBA ABBA on CTAIL. XMCT is drawn with the tail.
 proc if_amp::draw_error_amplifier {} {
     variable channel
+    variable upper_bottom
     set diode_header [mos_cell pmos 1 0.13 16 bottom]
     set reference_switch [mos_cell pmos 2 0.25 1 top]
     set diodes [mos_cell pmos 1 0.5 32 top]
@@ -50,9 +50,12 @@ proc if_amp::draw_error_amplifier {} {
     riser -33.0 5.51 9.18 2 1
 
     # ERROR PAIR
-    device $error_dummy XDUMMY_ERROR_LEFT -20.5 23.6
-    device $error_pair XMCS_XMCR -19.87 23.6
-    device $error_dummy XDUMMY_ERROR_RIGHT -9.79 23.6
+    set x -33.5
+    set y $upper_bottom
+    set pitch 0.63
+    device $error_dummy XDUMMY_ERROR_LEFT $x $y
+    device $error_pair XMCS_XMCR [expr {$x + $pitch}] $y
+    device $error_dummy XDUMMY_ERROR_RIGHT [expr {$x + 17 * $pitch}] $y
     set nets {}
     for {set m 0} {$m <= 18} {incr m} {
         if {$m % 2 == 1 || $m == 0 || $m == 18} {
@@ -62,51 +65,57 @@ proc if_amp::draw_error_amplifier {} {
             lappend nets [expr {$unit eq "A" ? "SDIODE" : "CTRL"}]
         }
     }
-    stripes -20.5 0.63 23.6 2.0 $nets {CTAIL 23.16} {SDIODE 24.1 CTRL 25.1}
+    set tracks [dict create SDIODE [expr {$y + 0.5}] CTRL [expr {$y + 1.5}] SENSE [expr {$y + 2.8}] \
+        VREF [expr {$y + 3.31}]]
+    set tail [expr {$y - 0.44}]
+    stripes $x $pitch $y 2.0 $nets [list CTAIL $tail] \
+        [dict filter $tracks key SDIODE CTRL]
     set fingers {}
     foreach unit {SENSE VREF VREF SENSE SENSE VREF VREF SENSE} {
         lappend fingers $unit $unit
     }
-    gates -19.87 0.63 0.25 23.6 2.0 top $fingers
-    rect metal1 -20.63 23.16 -9.03 23.46               ;# CTAIL
-    hline metal2 -19.65 -19.0 24.1                     ;# SDIODE to its riser
-    via 1 -14.0 23.31
-    vline metal2 -14.0 21.55 23.46
+    gates [expr {$x + $pitch}] $pitch 0.25 $y 2.0 top $fingers
+    rect metal1 [expr {$x - 0.13}] $tail [expr {$x + 18 * $pitch + 0.13}] [expr {$tail + 0.3}]  ;# CTAIL
+    riser -27.0 21.7 [expr {$tail + 0.15}] 2 1
 
-    # Gates on the pair's two gate tracks, left of the pair
-    foreach x {-19.24 -14.83 -10.42} {
-        strap $x 25.74 26.45
-        via 1 $x 26.3
+    # Gates on two tracks above the bar
+    foreach {net columns} {SENSE {2 9 16} VREF {5 13}} {
+        set track [dict get $tracks $net]
+        foreach column $columns {
+            set gate [expr {$x + $column * $pitch}]
+            strap $gate [expr {$y + 2.14}] [expr {$track + 0.15}]
+            via 1 $gate $track
+        }
     }
-    foreach x {-17.35 -12.31} {
-        strap $x 25.74 26.96
-        via 1 $x 26.81
-    }
-    hline metal2 -19.39 -10.27 26.3                    ;# SENSE
-    hline metal2 -24.625 -12.16 26.81                  ;# VREF
+    hline metal2 [expr {$x + 2 * $pitch - 0.15}] -19.0 [dict get $tracks SENSE]
+    hline metal2 [expr {$x + 5 * $pitch - 0.15}] [expr {$x + 13 * $pitch + 0.15}] [dict get $tracks VREF]
 
     # SDIODE AND CTRL
     # Both run down to the diodes, and CTRL on to the bleeds' track and XPCU.
     hline metal2 -30.35 -19.35 11.76                   ;# SDIODE, beside FAST in the channel
-    riser -19.5 11.76 24.1 2 2
+    riser -29.5 11.76 [dict get $tracks SDIODE] 2 2
     riser -30.2 10.79 11.76 1 2
-    riser -12.4 3.9 25.1 2 2
+    hline metal2 [expr {$x + 14 * $pitch}] -12.25 [dict get $tracks CTRL]
+    riser -12.4 3.9 [dict get $tracks CTRL] 2 2
     stack -12.4 10.79 1 3
     riser 9.41 3.9 10.26 2 2
 }
 
 # SENSE AND REFERENCE
 # Both sense resistors and C_f mirrored about the axis; the reference chain under the left C_if
-# plate, VREF taken from its bottom jumper to the XMCR gates and VTOP along the channel to XMVS.
+# plate, VREF taken from a bottom jumper to the XMCR gates and VTOP from its upper end down to
+# the channel and along it to XMVS.
 proc if_amp::draw_cmfb_passives {} {
     variable sense_resistor
-    variable reference_resistor
+    variable reference_segment
+    variable reference_segments
     variable sense_plate
     variable resistor_bottom
+    variable upper_bottom
     set head [expr {$resistor_bottom + 0.15}]
     lassign $sense_resistor width length
     set sense [make_device rhigh w $width l $length bar 0 guard 0 vias 0 doports 0]
-    lassign $reference_resistor reference_width reference_length
+    lassign $reference_segment reference_width reference_length
     set reference [make_device rppd w $reference_width l $reference_length bar 0 guard 0 vias 0 doports 0]
     set cap [make_device cap_cmim w $sense_plate l $sense_plate doports 0]
     load if_amp
@@ -118,20 +127,38 @@ proc if_amp::draw_cmfb_passives {} {
 
     # SENSE
     # Both sense resistors, both C_f bottom plates and the XMCS gates
-    riser -19.15 26.3 $head 2 1
-    riser 19.15 29.0 $head 3 1
-    via 3 -19.15 29.0
-    via 3 19.15 29.0
-    hline metal4 -19.3 19.3 29.0
-    via 4 -17.0 29.0
-    via 4 17.0 29.0
+    set joint 32.0
+    riser -19.15 [expr {$upper_bottom + 2.8}] $head 2 1
+    riser 19.15 $joint $head 3 1
+    via 3 -19.15 $joint
+    via 3 19.15 $joint
+    hline metal4 -19.3 19.3 $joint
+    via 4 -17.0 $joint
+    via 4 17.0 $joint
 
     # REFERENCE
-    resistor_chain $reference XRV $reference_resistor {-21.5 -22.35 -23.2 -24.05 -24.9 -25.75}
+    # Equal segments from VSS at the right end: XRVB and XRVM, an even number, end on a bottom
+    # jumper, which carries VREF; XRVT's last head is VTOP.
+    lassign $reference_segments bottom middle upper
+    if {($bottom + $middle) % 2} {
+        error "VREF must fall on a bottom jumper of the reference chain"
+    }
+    set count [expr {$bottom + $middle + $upper}]
+    set places {}
+    for {set i 0} {$i < $count} {incr i} {
+        lappend places [expr {-21.5 - 0.85 * $i}]
+    }
+    resistor_chain $reference XRV [list $reference_width $reference_length 1] $places
     riser -21.5 19.1 $head 2 1                         ;# VSS
-    strap -24.475 36.35 [expr {$head - 0.1}]
-    riser -24.475 26.81 36.5 2 1
-    riser -25.75 12.27 $head 2 1
-    hline metal2 -41.52 -25.6 12.27                    ;# VTOP
+    set tap [expr {[lindex $places [expr {$bottom + $middle - 1}]] - 0.425}]
+    strap $tap 36.35 [expr {$head - 0.1}]
+    riser $tap [expr {$upper_bottom + 3.31}] 36.5 2 1
+    set vtop [lindex $places end]
+    set upper_head [expr {$resistor_bottom + $reference_length + 0.71}]
+    if {$count % 2 == 0} {
+        set upper_head $head
+    }
+    riser $vtop 12.27 $upper_head 2 1
+    hline metal2 -41.52 [expr {$vtop + 0.15}] 12.27   ;# VTOP
     riser -41.37 10.26 12.27 2 2
 }

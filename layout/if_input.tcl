@@ -6,6 +6,9 @@ proc if_amp::draw_input {} {
     variable input_plate
     variable input_resistor
     variable resistor_bottom
+    variable gate_tracks
+    variable upper_bottom
+    variable pair_width
     set head [expr {$resistor_bottom + 0.15}]
     set hold [make_device cap_cmim w $hold_plate l $hold_plate wmax $hold_plate lmax $hold_plate doports 0]
     set input [make_device cap_cmim w $input_plate l $input_plate wmax $input_plate lmax $input_plate doports 0]
@@ -56,13 +59,15 @@ proc if_amp::draw_input {} {
         stack $x 34.3 3 5
     }
     pair metal5 -5.22 33.7 -4.02 34.9
-    riser -4.62 26.3 37.15 2 2
-    riser 4.62 26.81 37.15 2 2
+    set gp [dict get $gate_tracks GP]
+    set gn [dict get $gate_tracks GN]
+    riser -4.62 $gp 37.15 2 2
+    riser 4.62 $gn 37.15 2 2
     pair metal2 -8.15 37.0 -4.47 37.3
     via 1 -8.0 $head
     via 1 8.0 $head
-    riser -5.8 10.26 26.3 2 2
-    riser 5.8 10.26 26.81 2 2
+    riser -5.8 10.26 $gp 2 2
+    riser 5.8 10.26 $gn 2 2
     pair metal2 -5.95 10.11 -4.85 10.41
     pair metal2 -5.95 16.85 -4.85 17.15
     via 2 -5.8 17.0
@@ -81,6 +86,6 @@ proc if_amp::draw_input {} {
         stack $x 14.31 2 3
     }
     riser 17.5 10.26 14.31 2 2
-    riser 24.5 5.51 25.09 2 1
+    riser 24.5 5.51 [expr {$upper_bottom + $pair_width + 0.29}] 2 1
     stack 24.5 14.31 2 3
 }

@@ -29,7 +29,7 @@ proc if_amp::draw_mirror_row {} {
         }
     }
     stripes $x0 $pitch $bottom $tail_width $nets {VSS 19.6} {CTAIL 21.7 TAIL 21.19}
-    hline metal2 -27.87 -13.85 21.7                    ;# CTAIL on to the error pair
+    hline metal2 -27.87 -26.85 21.7                    ;# CTAIL on to the error pair
     device $mirror_short XQRN_XMR $short $bottom
     stripes $short $pitch $bottom $tail_width {VSS PBRET VSS PBRET VSS PBIAS} {VSS 19.6} \
         {PBRET 21.7 PBIAS 21.7}
@@ -45,105 +45,248 @@ proc if_amp::draw_mirror_row {} {
 }
 
 # PAIR ROW
-# XM1 (A) and XM2 (B) in two-finger units about the axis, sharing the TAIL stripes. The dummy
-# finger at each end has its gate, source and drain on TAIL, so it stays off and LVS drops it.
+# XM1 (A) and XM2 (B) in units of two fingers, each with its drain in the middle. Their sources
+# differ, so every change from A to B breaks the diffusion, and units of one device that meet
+# share a source stripe. The axis falls on such a break. Metal2 tracks over the diffusion carry
+# the sources and drains along the whole row.
+namespace eval if_amp {
+    # offset from the diffusion's bottom and width (um); the sources lie between the drains, so
+    # that IFP and IFN meet no long parallel run
+    variable pair_tracks [dict create IFN {0.155 0.3} SP {0.79 0.48} SN {1.53 0.48} IFP {2.18 0.3}]
+    # GP and GN 0.7 um apart, since their coupling costs gain
+    variable gate_tracks [dict create GP 26.8 GN 27.8]
+    variable diffusion_break 0.51               ;# stripe to stripe across a break
+}
+
+# y and width of a track of the pair row
+proc if_amp::pair_track {net} {
+    variable pair_tracks
+    variable pair_bottom
+    lassign [dict get $pair_tracks $net] offset width
+    return [list [expr {$pair_bottom + $offset}] $width]
+}
+
+# Islands of the pair row from left to right: device, x of the first stripe, fingers
+proc if_amp::pair_islands {} {
+    variable pair_units
+    variable pair_unit_fingers
+    variable pair_length
+    variable diffusion_break
+    set pitch [stripe_pitch $pair_length]
+    set runs {}
+    foreach unit $pair_units {
+        if {[llength $runs] && [lindex $runs end 0] eq $unit} {
+            lset runs end 1 [expr {[lindex $runs end 1] + $pair_unit_fingers}]
+        } else {
+            lappend runs [list $unit $pair_unit_fingers]
+        }
+    }
+    set islands {}
+    set sum(A) 0.0
+    set sum(B) 0.0
+    set right [expr {-$diffusion_break / 2.0}]
+    foreach run [lreverse $runs] {
+        lassign $run unit fingers
+        set left [expr {$right - $fingers * $pitch}]
+        set other [expr {$unit eq "A" ? "B" : "A"}]
+        lappend islands [list $unit $left $fingers] [list $other [expr {-$right}] $fingers]
+        set sum($unit) [expr {$sum($unit) + $fingers * ($left + $right) / 2.0}]
+        set sum($other) [expr {$sum($other) - $fingers * ($left + $right) / 2.0}]
+        set right [expr {$left - $diffusion_break}]
+    }
+    if {abs($sum(A) - $sum(B)) > 1e-6} {
+        error "the pair units {$pair_units} do not put XM1 and XM2 on one centroid"
+    }
+    return [lsort -real -index 1 $islands]
+}
+
 proc if_amp::draw_pair {} {
     variable pair_width
     variable pair_length
-    variable pair_units
+    variable pair_bottom
+    variable gate_tracks
     set pitch [stripe_pitch $pair_length]
-    set bottom 23.6
-    set count [llength $pair_units]
-    set pair [mos_cell nmos $pair_width $pair_length [expr {2 * $count}] top]
-    set pair_dummy [mos_cell nmos $pair_width $pair_length 1 bottom]
-    set replica [mos_cell nmos 1.2 0.18 7 top]
-    load if_amp
+    set bottom $pair_bottom
+    set islands [pair_islands]
+    set dummy [mos_cell nmos $pair_width $pair_length 1 bottom]
+    set nets [dict create A {SP IFN GP} B {SN IFP GN}]
 
-    # stripe i lies at i pitches from the axis
-    set end [expr {$count + 1}]
-    device $pair_dummy XDUMMY_LEFT [expr {-$end * $pitch}] $bottom
-    device $pair XM1_XM2 [expr {-$count * $pitch}] $bottom
-    device $pair_dummy XDUMMY_RIGHT [expr {$count * $pitch}] $bottom
-    set nets {}
-    for {set i -$end} {$i <= $end} {incr i} {
-        if {$i % 2 == 0 || abs($i) == $end} {
-            lappend nets TAIL
-        } else {
-            set unit [lindex $pair_units [expr {($i + $count - 1) / 2}]]
-            lappend nets [expr {$unit eq "A" ? "IFN" : "IFP"}]
-        }
-    }
-    stripes [expr {-$end * $pitch}] $pitch $bottom $pair_width $nets {TAIL 23.16} {IFN 23.93 IFP 24.47}
-    set fingers {}
-    foreach unit $pair_units {
-        set gate [expr {$unit eq "A" ? "GP" : "GN"}]
-        lappend fingers $gate $gate
-    }
-    gates [expr {-$count * $pitch}] $pitch $pair_length $bottom $pair_width top $fingers
-    set edge [expr {$end * $pitch + 0.13}]
-    rect metal1 -$edge 23.16 $edge 23.46              ;# TAIL
-
-    # TAIL down to the mirror row's track
-    foreach i {-4 0 4} {
-        set x [expr {$i * $pitch}]
-        via 1 $x 23.31
-        vline metal2 $x 21.04 23.46
-    }
-
-    # IFP and IFN out to their spines
-    hline metal2 -7.35 -2.95 24.47
-    hline metal2 2.95 7.35 23.93
-    stack -7.2 24.47 2 3
-    stack 7.2 23.93 2 3
-
-    # GATE TRACKS
-    # A strap from the middle of each run of gates, GP to the lower track and GN to the upper
-    set runs {}
     set index 0
-    foreach gate $fingers {
-        if {[llength $runs] && [lindex $runs end 0] eq $gate} {
-            lset runs end 2 $index
-        } else {
-            lappend runs [list $gate $index $index]
-        }
+    set spans [dict create]
+    foreach island $islands {
+        lassign $island unit x fingers
+        lassign [dict get $nets $unit] source drain gate
+        set cell [mos_cell nmos $pair_width $pair_length $fingers top]
+        load if_amp
+        device $cell XPAIR_$index $x $bottom
         incr index
+        for {set s 0} {$s <= $fingers} {incr s} {
+            set net [expr {$s % 2 ? $drain : $source}]
+            set stripe [expr {$x + $s * $pitch}]
+            via 1 $stripe [lindex [pair_track $net] 0]
+            dict lappend spans $net $stripe
+        }
+        gates $x $pitch $pair_length $bottom $pair_width top [lrepeat $fingers $gate]
+        set centre [expr {$x + $fingers * $pitch / 2.0}]
+        set y [dict get $gate_tracks $gate]
+        strap $centre [expr {$bottom + $pair_width + 0.14}] [expr {$y + 0.15}]
+        via 1 $centre $y
+        dict lappend spans $gate $centre
     }
-    foreach run $runs {
-        lassign $run net first last
-        set x [expr {-$count * $pitch + ($first + $last + 1) / 2.0 * $pitch}]
-        set y [expr {$net eq "GP" ? 26.3 : 26.81}]
-        strap $x 24.94 [expr {$y + 0.15}]
-        via 1 $x $y
+    dict for {net places} $spans {
+        set low [expr {[tcl::mathfunc::min {*}$places] - 0.15}]
+        set high [expr {[tcl::mathfunc::max {*}$places] + 0.15}]
+        if {[dict exists $gate_tracks $net]} {
+            hline metal2 $low $high [dict get $gate_tracks $net]
+        } else {
+            lassign [pair_track $net] y width
+            rect metal2 $low [expr {$y - $width / 2.0}] $high [expr {$y + $width / 2.0}]
+        }
     }
-    hline metal2 -5.95 4.07 26.3                       ;# GP
-    hline metal2 -2.39 5.95 26.81                      ;# GN
 
-    # CM REPLICAS
-    # XMPR and XBPR are diodes on CM, so their drains are drawn up into the gate bar.
-    device $replica XMPR_XBPR 19.6 $bottom
-    stripes 19.6 0.56 $bottom 1.2 {SREP CM SBST CM SBST CM SBST CM} {SREP 23.16 SBST 23.16 CM 24.94} {}
-    gates 19.6 0.56 0.18 $bottom 1.2 top [lrepeat 7 CM]
-    rect metal1 19.75 24.94 24.65 25.24                ;# CM
-    rect metal1 20.59 23.16 23.09 23.46                ;# SBST
-    via 1 19.6 23.31
-    hline metal2 19.45 21.65 23.31                     ;# SREP
-    via 1 22.96 23.31
-    hline metal2 22.81 25.9 23.31                      ;# SBST
+    # DUMMIES
+    # One finger beyond each end with gate, source and drain on the end unit's source, so it
+    # stays off and LVS drops it
+    set first [lindex $islands 0 1]
+    lassign [lindex $islands end] - last fingers
+    set last [expr {$last + $fingers * $pitch}]
+    device $dummy XDUMMY_LEFT [expr {$first - $pitch}] $bottom
+    device $dummy XDUMMY_RIGHT $last $bottom
+    foreach {inner outer} [list $first [expr {$first - $pitch}] $last [expr {$last + $pitch}]] {
+        foreach x [list $inner $outer] {
+            strap $x [expr {$bottom - 0.44}] [expr {$bottom + 0.07}]
+        }
+        rect metal1 [expr {min($inner, $outer) - 0.13}] [expr {$bottom - 0.44}] \
+            [expr {max($inner, $outer) + 0.13}] [expr {$bottom - 0.14}]
+    }
+
+    # IFP and IFN on to their spines
+    via 2 -7.2 [lindex [pair_track IFP] 0]
+    via 2 7.2 [lindex [pair_track IFN] 0]
 }
 
-# Source resistors of the replicas, under the right C_if plate
+# x of the outer stripe of the pair's right dummy
+proc if_amp::pair_end {} {
+    variable pair_length
+    lassign [lindex [pair_islands] end] - last fingers
+    return [expr {$last + ($fingers + 1) * [stripe_pitch $pair_length]}]
+}
+
+# SOURCE DEGENERATION
+# XRDP and XRDN side by side about the axis above the pair. SP and SN come up to the lower
+# heads, and the upper heads meet on the axis, where TAIL drops to the mirror row's track.
+proc if_amp::draw_degeneration {} {
+    variable degeneration_resistor
+    variable degeneration_bottom
+    lassign $degeneration_resistor width length
+    set cell [make_device rppd w $width l $length bar 0 guard 0 vias 0 doports 0]
+    load if_amp
+    set x [expr {$width / 2.0 + 0.6}]
+    centre $cell XRDP -$x $degeneration_bottom
+    centre $cell XRDN $x $degeneration_bottom
+    set low [expr {$degeneration_bottom + 0.15}]
+    set high [expr {$degeneration_bottom + $length + 0.71}]
+
+    foreach {net sign} {SP -1 SN 1} {
+        set column [expr {$sign * $x}]
+        set y [lindex [pair_track $net] 0]
+        rect metal3 [expr {$column - 0.4}] [expr {$y - 0.15}] [expr {$column + 0.4}] [expr {$low + 0.15}]
+        via_bar 2 $column $y 0.65
+        via_bar 1 $column $low 0.65
+        via_bar 2 $column $low 0.65
+    }
+
+    set edge [expr {$x + $width / 2.0 - 0.02}]
+    rect metal1 -$edge [expr {$high - 0.175}] $edge [expr {$high + 0.175}]
+    via_bar 1 0 $high 1.6
+    via_bar 2 0 $high 1.6
+    rect metal3 -1.0 21.04 1.0 [expr {$high + 0.15}]
+    via_bar 2 0 21.19 1.6
+}
+
+# CM REPLICAS
+# XMPR continues the pair's row beyond its right dummy, with the pair's fingers. XBPR lies above
+# the pair's right half. Both are diodes on CM, so their drains are drawn up into the gate bar,
+# and one XBPR drain runs on down to XMPR's bar.
+proc if_amp::draw_replicas {} {
+    variable pair_width
+    variable pair_length
+    variable pair_bottom
+    variable upper_bottom
+    variable replica_fingers
+    variable boost_replica_fingers
+    variable diffusion_break
+    set pitch [stripe_pitch $pair_length]
+    set replica [mos_cell nmos $pair_width $pair_length $replica_fingers top]
+    set boost [mos_cell nmos $pair_width $pair_length $boost_replica_fingers top]
+    load if_amp
+
+    set x [expr {[pair_end] + $diffusion_break}]
+    device $replica XMPR $x $pair_bottom
+    set nets {}
+    for {set s 0} {$s <= $replica_fingers} {incr s} {
+        lappend nets [expr {$s % 2 ? "CM" : "SDEG"}]
+    }
+    set bar [expr {$pair_bottom + $pair_width + 0.14}]
+    stripes $x $pitch $pair_bottom $pair_width $nets [list CM $bar] \
+        [list SDEG [lindex [pair_track SP] 0]]
+    gates $x $pitch $pair_length $pair_bottom $pair_width top [lrepeat $replica_fingers CM]
+
+    set boost_x 21.2
+    device $boost XBPR $boost_x $upper_bottom
+    set nets {}
+    for {set s 0} {$s <= $boost_replica_fingers} {incr s} {
+        lappend nets [expr {$s % 2 ? "CM" : "SBDEG"}]
+    }
+    set upper_bar [expr {$upper_bottom + $pair_width + 0.14}]
+    stripes $boost_x $pitch $upper_bottom $pair_width $nets [list CM $upper_bar] \
+        [list SBDEG [expr {$upper_bottom + 0.25}]]
+    gates $boost_x $pitch $pair_length $upper_bottom $pair_width top [lrepeat $boost_replica_fingers CM]
+
+    # an XBPR drain over XMPR's gate bar
+    for {set s 1} {$s <= $boost_replica_fingers} {incr s 2} {
+        set drain [expr {$boost_x + $s * $pitch}]
+        if {$drain > $x + $pitch / 2.0 && $drain < $x + ($replica_fingers - 0.5) * $pitch} {
+            strap $drain $bar [expr {$upper_bottom + 0.07}]
+            return
+        }
+    }
+    error "no drain of XBPR lies over XMPR's gate bar"
+}
+
+# Source resistors of the replicas: XRDR beside XMPR and XRS above it past the right C_if plate,
+# XBRD and XBRS under that plate
 proc if_amp::draw_replica_resistors {} {
+    variable replica_degeneration
+    variable boost_degeneration
     variable replica_resistor
     variable boost_resistor
     variable resistor_bottom
+    variable upper_bottom
     set head [expr {$resistor_bottom + 0.15}]
-    foreach {name size places} [list XRS $replica_resistor {21.5 22.85} XBRS $boost_resistor {25.75 28.1}] {
+    set cells {}
+    foreach size [list $replica_degeneration $boost_degeneration $replica_resistor $boost_resistor] {
         lassign $size width length
-        set cell [make_device rppd w $width l $length bar 0 guard 0 vias 0 doports 0]
-        load if_amp
-        resistor_chain $cell $name $size $places
+        lappend cells [make_device rppd w $width l $length bar 0 guard 0 vias 0 doports 0]
     }
-    riser 21.5 23.31 $head 2 1                         ;# SREP
-    riser 25.75 23.31 $head 2 1                        ;# SBST
-    riser 22.85 19.1 $head 2 1                         ;# VSS
+    lassign $cells replica_degeneration_cell boost_degeneration_cell replica_cell boost_cell
+    load if_amp
+
+    # SDEG, SREP
+    set x 38.9
+    set source [lindex [pair_track SP] 0]
+    centre $replica_degeneration_cell XRDR $x [expr {$source - 0.15}]
+    set upper [expr {$source - 0.15 + [lindex $replica_degeneration 1] + 0.71}]
+    hline metal2 [expr {[pair_end] + 0.4}] [expr {$x + 0.15}] $source
+    via 1 $x $source
+    resistor_chain $replica_cell XRS $replica_resistor [list $x [expr {$x + 1.35}]]
+    riser $x $upper $head 1 1
+    riser [expr {$x + 1.35}] 19.1 $head 2 1           ;# VSS
+
+    # SBDEG, SBST
+    set x 22.5
+    centre $boost_degeneration_cell XBRD $x $resistor_bottom
+    resistor_chain $boost_cell XBRS $boost_resistor {25.75 28.1}
+    rect metal1 [expr {$x - 1.48}] [expr {$head - 0.175}] 26.73 [expr {$head + 0.175}]
+    riser $x [expr {$upper_bottom + 0.25}] [expr {$resistor_bottom + [lindex $boost_degeneration 1] + 0.71}] 2 1
 }

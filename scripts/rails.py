@@ -12,7 +12,7 @@ put in series with the pins, and benches/if_rails.sp measures gain and output of
 same copy with no drop.
 
 run [REV]: does so for the layout of the working tree and, when a git revision is given, for that
-revision's layout scripts beside it, at every sign-off corner.
+revision's layout scripts beside it, each on its own schematic, at every sign-off corner.
 report: writes doc/supply_drops.rst from those runs.
 """
 
@@ -135,13 +135,13 @@ def draw(revision, folder):
     return folder / "build/layout/if_amp.gds"
 
 
-def extract(gds, folder):
+def extract(gds, folder, schematic):
     """Magic's extraction through signoff, with wire resistance so that its net names carry
     Magic's own names too. Returns the .ext and the netlist."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "extract.toml").write_text(
         f'include = ["{ROOT}/signoff/common/corners.toml"]\nname = "if_amp_rc"\n\n[[cell]]\n'
-        f'name = "if_amp"\nlayout = "{gds.resolve()}"\nschematic = "{ROOT / SCHEMATIC}"\nparasitics = "rc"\n')
+        f'name = "if_amp"\nlayout = "{gds.resolve()}"\nschematic = "{Path(schematic).resolve()}"\nparasitics = "rc"\n')
     run("signoff extract extract.toml", cwd=folder, log=folder / "extract.log")
     ext = folder / "build/signoff/if_amp_rc.extract/cells/if_amp/rc/flat.ext"
     netlist = folder / "build/extracted/if_amp.spice"
@@ -152,10 +152,10 @@ def extract(gds, folder):
 
 
 # SCHEMATIC
-def schematic_devices():
-    """Devices of if_amp that the supplies feed: name, subcircuit, instance, model, gate and the
-    net at the other end (flat names, lower case), the supply and the index of its terminal."""
-    text = SCHEMATIC.read_text()
+def schematic_devices(text):
+    """Devices of if_amp in the schematic TEXT that the supplies feed: name, subcircuit, instance,
+    model, gate and the net at the other end (flat names, lower case), the supply and the index of
+    its terminal."""
     subckts = {}
     current = None
     for line in text.splitlines():
@@ -171,7 +171,7 @@ def schematic_devices():
             subckts[current]["lines"].append(fields)
     top = subckts.get("if_amp")
     if top is None:
-        raise SystemExit(f"error: {SCHEMATIC} has no if_amp subcircuit")
+        raise SystemExit("error: the schematic has no if_amp subcircuit")
     devices = []
     terminals_of = []
     for fields in top["lines"]:
@@ -182,10 +182,11 @@ def schematic_devices():
             if ";" in device:
                 device = device[:device.index(";")]
             words = [field for field in device if "=" not in field]
+            width = [field.split("=")[1] for field in device if field.startswith("w=")]
             name, model = words[0], words[-1]
             terminals = words[1:-1]
             flat = [mapping.get(node, f"{instance}_{node}").lower() for node in terminals]
-            terminals_of.append((model, flat))
+            terminals_of.append((model, flat, width))
             if model.startswith("sg13_lv"):
                 candidates = [2, 0]                     # source, then drain
                 gate = flat[1]
@@ -201,22 +202,23 @@ def schematic_devices():
                         break
                     devices.append({"name": name, "subckt": child, "instance": instance.lower(),
                                     "model": model, "gate": gate, "other": other,
-                                    "supply": flat[index], "index": index})
+                                    "supply": flat[index], "index": index, "width": width})
                     break
 
-    # A resistor in series with another, and nothing else on the net between them, is known by
-    # the net at the far end of the pair, as LVS merges them.
+    # A resistor in series with another of its kind and width, and nothing else on the net between
+    # them, is known by the net at the far end of the pair, as LVS merges them.
     uses = defaultdict(list)
-    for model, flat in terminals_of:
+    for model, flat, width in terminals_of:
         for net in (flat[:2] if model in ("rppd", "rhigh") else flat):
-            uses[net].append((model, flat))
+            uses[net].append((model, flat, width))
     for device in devices:
         if device["model"] not in ("rppd", "rhigh"):
             continue
         previous = None
         net = device["other"]
-        while len(uses[net]) == 2 and all(model in ("rppd", "rhigh") for model, _ in uses[net]):
-            following = [flat for _, flat in uses[net] if flat[:2] != previous and device["supply"] not in flat[:2]]
+        kind = (device["model"], device["width"])
+        while len(uses[net]) == 2 and all((model, width) == kind for model, _, width in uses[net]):
+            following = [flat for _, flat, _ in uses[net] if flat[:2] != previous and device["supply"] not in flat[:2]]
             if len(following) != 1:
                 break
             previous = following[0][:2]
@@ -225,15 +227,15 @@ def schematic_devices():
     return devices
 
 
-def probed_schematic(devices, drops=None):
-    """The schematic with a source in series with the supply terminal of every device in
+def probed_schematic(text, devices, drops=None):
+    """The schematic TEXT with a source in series with the supply terminal of every device in
     DEVICES, of DROPS[name] volts (none by default), and a probe of its current in uA."""
     by_subckt = defaultdict(dict)
     for device in devices:
         by_subckt[device["subckt"]][device["name"]] = device
     lines = ["* written by scripts/rails.py from ip/if_amp.spice"]
     current = None
-    for line in SCHEMATIC.read_text().splitlines():
+    for line in text.splitlines():
         fields = line.split()
         if fields and fields[0].lower() == ".subckt":
             current = fields[1]
@@ -536,29 +538,36 @@ def simulate(name, folder, schematic, deck, corner):
 
 
 def run_all(revision=None):
-    devices = schematic_devices()
-    variants = [("after", Path("build/layout/if_amp.gds"))]
+    # each drawing with the schematic that it was drawn for
+    variants = [("after", Path("build/layout/if_amp.gds"), SCHEMATIC)]
     if revision:
-        variants.insert(0, ("before", draw(revision, FOLDER / "before" / "draw")))
-        (FOLDER / "before" / "revision").write_text(revision + "\n")
+        folder = FOLDER / "before"
+        schematic = folder / "if_amp.spice"
+        folder.mkdir(parents=True, exist_ok=True)
+        schematic.write_text(run(f"git show {revision}:{SCHEMATIC}"))
+        variants.insert(0, ("before", draw(revision, folder / "draw"), schematic))
+        (folder / "revision").write_text(revision + "\n")
     extractions = {}
-    for variant, gds in variants:
+    for variant, gds, schematic in variants:
         if not gds.is_file():
             raise SystemExit(f"error: {gds} is missing: build the layout first")
-        extractions[variant] = (gds, *extract(gds, FOLDER / variant / "extract"))
+        text = schematic.read_text()
+        extractions[variant] = (gds, *extract(gds, FOLDER / variant / "extract", schematic), text,
+                                schematic_devices(text))
 
     lines = ["variant,corner,case,figure,value"]
     for corner in CORNERS:
-        # the schematic without drops gives the currents and the reference figures
-        quiet = {net: 0.0 for net in SUPPLIES}
-        base = simulate(f"none_{corner}", FOLDER / "none", probed_schematic(devices), bench(devices, quiet), corner)
-        currents = {device["name"]: base[f"i_{device['name'].lower()}"] for device in devices}
-        for key in ("gain_db", "offset_mv", "out_cm_mv"):
-            lines.append(f"none,{corner},none,{key},{base[key]}")
-        for variant, (gds, ext, netlist) in extractions.items():
+        for variant, (gds, ext, netlist, text, devices) in extractions.items():
+            # the schematic without drops gives the currents and the reference figures
+            quiet = {net: 0.0 for net in SUPPLIES}
+            base = simulate(f"none_{corner}", FOLDER / variant / "none", probed_schematic(text, devices),
+                            bench(devices, quiet), corner)
+            currents = {device["name"]: base[f"i_{device['name'].lower()}"] for device in devices}
+            for key in ("gain_db", "offset_mv", "out_cm_mv"):
+                lines.append(f"{variant}-none,{corner},none,{key},{base[key]}")
             drops, summary = device_drops(gds, ext, netlist, devices, currents)
             wiring = {net: path_resistance(MACRO[variant][net]) for net in SUPPLIES}
-            figures = simulate(f"drops_{corner}", FOLDER / variant, probed_schematic(devices, drops),
+            figures = simulate(f"drops_{corner}", FOLDER / variant, probed_schematic(text, devices, drops),
                                bench(devices, wiring), corner)
             for key in ("gain_db", "offset_mv", "out_cm_mv", "vss_pin_mv", "vdd_pin_mv"):
                 lines.append(f"{variant},{corner},drops,{key},{figures[key]}")
@@ -589,8 +598,8 @@ def report():
     rows = []
     for variant in variants:
         for corner in CORNERS:
-            gain = value[(variant, corner, "gain_db")] - value[("none", corner, "gain_db")]
-            offset = value[(variant, corner, "offset_mv")] - value[("none", corner, "offset_mv")]
+            gain = value[(variant, corner, "gain_db")] - value[(f"{variant}-none", corner, "gain_db")]
+            offset = value[(variant, corner, "offset_mv")] - value[(f"{variant}-none", corner, "offset_mv")]
             bleed = (value[(variant, corner, "drop_XPCP")] - value[(variant, corner, "drop_XPCN")])
             tail = -value[(variant, corner, "drop_XMT")] + value[(variant, corner, "vss_pin_mv")]
             rows.append(f"   * - {variant}\n     - {corner}\n     - {offset:+.3f}\n     - {gain:+.3f}\n"
@@ -612,11 +621,12 @@ none, in ``benches/if_rails.sp`` (gain from XP-XN to IFP-IFN at 30 MHz into the 
 of IFP-IFN). "Bleed" is the drop at the IFP CTRL bleeds less that at the IFN ones, "tail" the
 rise of the tail's sources above the strap.
 
-``before`` is the first drawing{revision}, with both supply pins on Metal1 at
-one edge. Its wiring met the VSS strap beside the cell, about 92 um below the core's tap, whose diode is the tail
-mirror's reference, and the current of the core and the LO buffer in that stretch of strap is not
-in its figures. ``after`` is the redraw, with interleaved bleeds and supply planes, whose VSS
-meets the strap at the core's tap.
+Each drawing is simulated on the schematic that it was drawn for. ``before`` is the first
+drawing{revision}, with both supply pins on Metal1 at one edge. Its wiring met the VSS strap
+beside the cell, about 92 um below the core's tap, whose diode is the tail mirror's reference,
+and the current of the core and the LO buffer in that stretch of strap is not in its figures.
+``after`` is the present drawing, with the source-degenerated pair, interleaved bleeds and
+supply planes, whose VSS meets the strap at the core's tap.
 
 .. list-table::
    :header-rows: 1

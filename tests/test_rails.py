@@ -85,12 +85,14 @@ def test_wiring_resistance_adds_wire_and_cuts():
 
 
 def test_schematic_devices_on_the_supplies():
-    devices = {device["name"]: device for device in rails.schematic_devices()}
+    devices = {device["name"]: device for device in rails.schematic_devices(rails.SCHEMATIC.read_text())}
     assert devices["XPCP"]["gate"] == "ctrl" and devices["XPCP"]["other"] == "ifp"
     assert devices["XPCN"]["other"] == "ifn" and devices["XPCN"]["supply"] == "vdd"
     assert devices["XMT"]["other"] == "xstage_tail" and devices["XMT"]["supply"] == "vss"
     # XRVB meets XRVM on a net of its own, which LVS merges away
     assert devices["XRVB"]["other"] == "xcmfb_vref"
+    # XRS meets XRDR, which is narrower, so LVS keeps the net between them
+    assert devices["XRS"]["other"] == "xstage_srep"
     assert "XSGP" not in devices and "XM1" not in devices
 
 
