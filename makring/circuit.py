@@ -98,14 +98,27 @@ def inner_net(netlist_text, cell, path):
     raise MeasurementError(f"{cell} has neither a net {flat} nor an instance {instance}")
 
 
+def extracted_macro(netlist_text, macro="makring_analog"):
+    """Whether the netlist holds the macro's extraction, which has capacitors, or its schematic."""
+    cells = subcircuits(netlist_text)
+    if macro not in cells:
+        raise MeasurementError(f"the netlist has no subcircuit {macro}")
+    return bool(net_capacitance(cells[macro][1]))
+
+
 def wire_lines(nets, netlist_text=None):
     """The wire loads on these nets, as deck lines to ground: the top level's estimate where it has
-    one, and the route of the drawn macro from its extraction where the netlist holds it."""
+    one, and the route of the drawn macro from its extraction where the netlist holds it.
+
+    A macro given as its schematic has no routes, as in the benches run on it, so a net between its
+    blocks then gets no load; every other case must find one.
+    """
     loads = wire_loads()
     routes = route_loads(netlist_text) if netlist_text is not None else {}
+    schematic = netlist_text is not None and not extracted_macro(netlist_text)
     lines = []
     for net in nets:
-        if net not in loads and routes.get(net, 0.0) <= 0:
+        if net not in loads and routes.get(net, 0.0) <= 0 and not schematic:
             raise MeasurementError(f"no wire load on {net} in ip/makring.spice or the macro's extraction")
         if net in loads:
             lines.append(f"Cwire_{net} {net} 0 {loads[net]}")

@@ -118,3 +118,13 @@ def test_inner_net_is_flat_in_an_extraction_and_dotted_in_a_schematic():
     assert circuit.inner_net(SCHEMATIC_MACRO, "makring_analog", "xif.xstage.cm") == "xif.xstage.cm"
     with pytest.raises(MeasurementError, match="xcore"):
         circuit.inner_net(SCHEMATIC_MACRO, "makring_analog", "xcore.vb")
+
+
+def test_a_schematic_macro_gives_its_inner_nets_no_route(project):
+    (project / "makring_analog.spice").write_text(MACRO)
+    (project / "makring.spice").write_text(TOP)
+    buffer = ".subckt lo_buffer LOP DP VDD VSS\nX0 DP LOP VSS VSS sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    schematic = MACRO + buffer + AMPLIFIER.replace("XP XN IFP IFN", "DP IFP")
+    assert circuit.wire_lines(["ifp", "dp"], schematic) == "Cwire_ifp ifp 0 30f"
+    with pytest.raises(MeasurementError, match="dp"):
+        circuit.wire_lines(["ifp", "dp"])
