@@ -16,11 +16,12 @@ Rlop lop_source lop 50
 Rlon lon_source lon 50
 
 * RF STEPS
-* Peak EMF per side for -40, -30, -14, -12, -10 and -8 dBm available, the two lowest for the
+* Peak EMF per side for -40, -30, -12, -10, -8, -6 and -4 dBm available, the two lowest for the
 * small-signal gain. The first step lasts three IF periods, every later one two.
 Vamplitude amplitude 0 pwl(0 4.4721m 100n 4.4721m 100.001n 14.1421m 166.667n 14.1421m
-+ 166.668n 89.2308m 233.333n 89.2308m 233.334n 112.335m 300n 112.335m
-+ 300.001n 141.4214m 366.667n 141.4214m 366.668n 178.0389m 433.333n 178.0389m)
++ 166.668n 112.335m 233.333n 112.335m 233.334n 141.4214m 300n 141.4214m
++ 300.001n 178.0389m 366.667n 178.0389m 366.668n 224.1377m 433.333n 224.1377m
++ 433.334n 282.1727m 500n 282.1727m)
 Brfp rfp_source 0 v = v(amplitude) * sin(2 * pi * 2.4g * time)
 Brfn rfn_source 0 v = -v(amplitude) * sin(2 * pi * 2.4g * time)
 Rrfp rfp_source rfp 50
@@ -35,7 +36,7 @@ Xpins rfp rfn lop lon ifp ifn ibias 0 makring_pins
 
 .control
 save v(ifp) v(ifn) v(amplitude)
-tran 10p 433.333n 0 20p
+tran 10p 500n 0 20p
 let if_diff = v(ifp) - v(ifn)
 let rf_amplitude = v(amplitude)
 write compress_mismatch.raw if_diff rf_amplitude

@@ -7,23 +7,39 @@ macro where the bench holds it) unless a note names another run.
 lo_buffer
 ---------
 
-Each side starts with a self-biased inverter behind a 150 fF coupling
-capacitor, so the 0 dBm sine is squared up around the inverter's own trip
-point and any offset of that stage cancels. The feedback resistor and C_in
-put the input pole well below the inverter's output pole, which keeps the
-loop's phase margin above 60 degrees even at ss_cold, where the trip current
-falls to 3.5 uA (stability bench, 79.7 degrees there). Two tapered stages
-follow, with a weak cross-coupled latch between the sides after the first,
-which pulls them into antiphase. Every stage has its own EN header and
-footer, so nothing fights a running LO in power-down.
+Each side starts with a complementary stage whose two gates are coupled
+apart. C_in and C_p (150 fF each) put the same share of the LO on the NMOS
+and the PMOS gate. The NMOS is self-biased through R_f (45 kohm rhigh) from
+its own output, and the PMOS gate is biased through R_b (45 kohm rhigh) from
+VBP, the gate of a diode-connected replica in lo_reference that carries
+(VDD - Vsg) / 26 kohm. The stage PMOS is 3.2 times the replica, so each stage
+draws 41 / 73 / 113 uA at ss_cold / tt / ff_hot, and the NMOS gate settles at
+whatever Vgs carries that current, close to the next stage's trip point. The
+inverter it replaces sat at its own trip point, with 3.5 uA at ss_cold where
+Vtn + |Vtp| is close to VDD, and its gain at 2.37 GHz fell to about one
+there (R26). rppd sets the replica current because it spreads 2.2:1 over the
+corners, where rhigh spread 3.7:1. Each header is twice its PMOS in the stage
+and in the replica, so the two header drops match. The loop's phase margin is
+held by the ratio of C_in to the output node's load rather than by R_f C_in
+alone (see the design review's notes).
+
+Two tapered stages follow, with a weak cross-coupled latch between the sides
+after the first, which pulls them into antiphase. Every stage has its own EN
+header, and nothing fights a running LO in power-down: EN low opens each
+header, a small clamp holds the stage output and, through R_f, the NMOS gate
+at VSS, and the reference pulls VBP and, through R_b, both PMOS gates to VSS.
+The LO then rides on gates only and reaches no junction or supply path, and
+no gate oxide sees more than the LO peak.
 
 The first stage, the first taper stage and the latch were doubled once the
 block was drawn, because at ss_cold the few femtofarads of wiring on their
 outputs took most of the swing and the duty cycle spread widely over
 mismatch seeds. The drawn cell has both sides mirrored about one axis, with
-DP and DN leaving straight down 5 um either side of it, and EN and ENB on
-Metal4 over the rows, away from the LO tracks. It gives 48.1 % duty at ss_cold
-and 44 % to 53 % over ten seeds there (lo_buffer bench, extracted cell).
+C_p standing above C_in on the same LO plate, the reference at the right end
+and DP and DN leaving straight down either side of the axis. The cell is
+36.8 by 33.2 um. The extracted macro converts from -8 dBm of available LO at
+ss_cold and from -15 and -16 dBm at tt and ff_hot, up to +6 dBm at every
+corner (doc/lo_range.rst).
 
 lo_final
 --------
@@ -70,25 +86,56 @@ if_amp
 
 The hold capacitor C_h (3 pF differential) puts a pole near 160 MHz with the
 ring's 330 ohm source resistance, which takes the 4.7 GHz mixing products
-30 dB below the IF tone at the pair's gates (compress bench) for 0.17 dB at
-30 MHz. C_if and R_if (1.5 pF, 50 kohm rppd) couple the IF to an NMOS pair,
-whose gates are biased from a replica at the tail's current density plus the
-tail's V_DS, so the tail stays in saturation at ss_cold (86 mV of margin,
-compress bench). PMOS bleeds carry three quarters of the pair current, so the
-7 kohm rppd loads fit the headroom. A common-mode loop senses the outputs
-through 100 kohm rhigh resistors, compares them with two thirds of VDD and
-trims part of the bleed current through a 2:1 mirror of its diodes. Its
-phase margin is at least 73.4 degrees at the sign-off corners and 69.1 degrees
-at the worst crossing (stability bench). The amplifier gives 9.7 dB into its
-load at tt (ifamp bench, extracted if_amp).
+about 30 dB below the IF tone at the pair's gates (compress bench). C_if and
+R_if (1.5 pF, 50 kohm rppd) couple the IF to an NMOS pair.
 
-The drawn if_amp has the two C_h plates at the top and the two C_if plates
-below them, mirrored about the axis, with the resistors in series segments
-under the C_if plates. XP and XN come down between the plates and each meets
-its own C_h top plate and the other plate's bottom plate at the same height,
-so both see the same plate parasitics (43.9 fF each after extraction). The
-input pair is a common-centroid row ABBAABBA with a dummy at each end, and the
-bleeds of the two sides are one mirrored row.
+The pair is wide and source-degenerated. Each side is 115.2 um by 0.18 um in
+48 fingers, near weak inversion (gm 5.2 mS at tt), with 173 ohm of rppd in
+its source, so gm R_s is about 0.9 and the degeneration sets the linear
+range. Degeneration of the earlier 9.6 um pair alone bought 2 dB of IIP3 but
+raised the input noise by about 1.6 dB, so the pair was widened at the same
+560 uA tail and the loads halved to 3.4 kohm, which moves noise out of the
+bleeds. The model's IIP3 rose from -0.3 / -1.4 / +0.9 dBm to +5.8 / +2.7 /
++7.0 dBm at tt / ss_cold / ff_hot, for about 2.4 dB of gain, with the noise
+estimate at 14.3 dB at tt (model bench, schematic). The two degeneration
+resistors meet at a node that a tail switch joins to the tail's drain. In
+power-down the switch stacks a third off device into the leakage path of
+the wide pair (0.2 uA a side at ff_hot without it). It carries only the
+tail current, so it leaves the differential path alone, and its 6 to 9 mV
+are copied in the replica.
+
+The pair's gates are biased from a replica, an eighth of one side with its
+own eighth-width R_s and switch, on top of the tail's V_DS, so the tail
+stays in saturation at ss_cold. PMOS bleeds carry about half the pair
+current beside the loads. A common-mode loop senses the outputs through
+100 kohm rhigh resistors, compares them with VDD less 0.385 VDD and trims part
+of the bleed current through a 1.5:1 mirror of its diodes. With the smaller
+loads its loop gain is about 7 dB and its phase margin well above 100
+degrees at the sign-off corners.
+
+The drawn if_amp is split by rows (layout/if_amp.tcl with if_pair, if_bleed,
+if_cmfb, if_input and if_logic). The pair is one common-centroid row of
+two-finger units, ABBA six times on the left and its mirror image on the
+right, with the diffusion broken where A meets B and a dummy at each end.
+XRDP and XRDN lie side by side about the axis just above the pair's middle,
+next to the tail switch and the tail. The bleeds are interleaved in the same
+way (29 fingers a side, an odd count, so the row ends on a one-finger drain
+of each side). The Metal1 supply rails carry Metal2 straps along their whole
+length, joined to Metal4 to TopMetal1 planes over the PMOS rows (VDD) and the
+NMOS rows and tail (VSS), and both supply pins are on TopMetal1. The mirror's
+reference devices stay beside the tail. A resistance extraction of the supply
+nets from the GDS (``make rails``, doc/supply_drops.rst) gives the drops a
+systematic output offset of a few microvolts and 0.015 dB of gain, against
+-2.6 mV and 0.4 dB for the first drawing.
+
+Input range left for the I/Q paths
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The I/Q paths now use this if_amp as it is, without the capacitive divider
+that if_amp_iq had. Their quarter-pulse ring hands the pair about 2 dB more
+signal than the single mixer's ring, so their P1dB sits about 2 dB below the
+single mixer's, -8.3 dBm at ss_cold (compress bench, schematic) less about
+2 dB. The I/Q figures are in the README's I/Q section.
 
 makring_analog
 --------------
@@ -132,7 +179,7 @@ I/Q mode
 
 makring_iq shares one LO driver between two rings: lo_divider, lo_level and
 lo_pulse, grouped as lo_iq, drive the two rings of mixer_iq, and each ring has
-its own if_amp_iq. The blocks below are on the schematic only; none is drawn
+its own if_amp, the single mixer's drawn cell. The blocks below are on the schematic only; none is drawn
 yet. Figures are from the ``signoff run signoff/makring_iq.toml`` named in
 the README, schematic netlist, unless a note names another run.
 
@@ -200,17 +247,6 @@ FAST is high, because at ss_cold the LO path waits for IBIAS and the rings
 get no pulses until late in the FAST window; without them the hold nodes
 float up with the IF pair's gates and the chain takes more than 230 ns to
 settle. lo_iq joins lo_divider, lo_level and lo_pulse with their wire loads.
-
-if_amp_iq
-~~~~~~~~~
-
-The quarter-pulse ring hands the IF pair about 2 dB more signal than the
-single mixer's ring (R20). if_amp_iq is the single mixer's if_amp with two
-capacitor plates across the pair's gates, which divide C_if down by 3.5 dB.
-The single mixer's if_amp is drawn and signed off, so its amplifier half is
-copied into ip/if_amp_iq.spice as if_stage_iq rather than changed; the
-common-mode loop, if_cmfb, is the same cell. A change to if_stage must be
-made in both.
 
 makring_iq
 ~~~~~~~~~~

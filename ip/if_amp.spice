@@ -41,21 +41,27 @@ XRIP GP CM VSS rppd w=0.5u l=98u ; 50 kohm, 2.1 MHz corner with C_if
 XRIN GN CM VSS rppd w=0.5u l=98u
 
 * FAST BYPASS
-* The PMOS half is needed because CM sits within 0.3 V of VDD, where the NMOS alone turns off.
+* The PMOS half is needed because CM sits within 0.3 V of VDD at ss_cold, where the NMOS alone turns off.
 XFNP GP FAST CM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XFPP GP FASTB CM VDD sg13_lv_pmos w=2u l=0.13u ng=1
 XFNN GN FAST CM VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XFPN GN FASTB CM VDD sg13_lv_pmos w=2u l=0.13u ng=1
 
 * PAIR
-* Wide enough to sit near weak inversion, so that gm is about 1.4 times 1/R_s and the degeneration,
-* not the pair, sets the gain and the linear range.
+* Wide enough to sit near weak inversion, where gm is highest for the current (5.2 mS at tt). The
+* degeneration then buys the linear range for little gain and no more noise than the plain pair had.
 XM1 IFN GP SP VSS sg13_lv_nmos w=115.2u l=0.18u ng=48 ; 5.8 uA per finger
 XM2 IFP GN SN VSS sg13_lv_nmos w=115.2u l=0.18u ng=48
 
 * SOURCE DEGENERATION
-XRDP SP TAIL VSS rppd w=4u l=2.4u ; 173 ohm, 48 mV at 280 uA
-XRDN SN TAIL VSS rppd w=4u l=2.4u
+XRDP SP COMMON VSS rppd w=4u l=2.4u ; 173 ohm, 48 mV at 280 uA
+XRDN SN COMMON VSS rppd w=4u l=2.4u
+
+* TAIL SWITCH
+* The wide pair leaks 0.2 uA a side into the off tail at ff_hot. The switch stacks a third off device
+* into that path in power-down. It carries only the tail current, so it leaves the differential
+* signal alone and costs 6 to 9 mV of the tail's headroom, which the replica copies.
+XTSW COMMON EN TAIL VSS sg13_lv_nmos w=96u l=0.13u ng=32
 
 * LOADS
 XRLP VDD IFP VSS rppd w=2u l=26u ; 3.4 kohm
@@ -73,8 +79,9 @@ XPCN IFN CTRL VDD VDD sg13_lv_pmos w=24u l=0.5u ng=24
 * An eighth of one side of the pair with its degeneration, on top of the tail's V_DS.
 XPRS CM PBIAS VDD VDD sg13_lv_pmos w=7u l=0.5u ng=7 ; 35 uA
 XMPR CM CM SDEG VSS sg13_lv_nmos w=14.4u l=0.18u ng=6
-XRDR SDEG SREP VSS rppd w=0.5u l=2.4u ; 8 R_s, an eighth of the width
-XRS SREP VSS VSS rppd w=1u l=31u ; 8 kohm, 0.28 V for the tail
+XRDR SDEG SSW VSS rppd w=0.5u l=2.4u ; 8 R_s, an eighth of the width
+XRSW SSW EN SREP VSS sg13_lv_nmos w=6u l=0.13u ng=2 ; a sixteenth of the tail switch
+XRS SREP VSS VSS rppd w=1u l=30u ; 7.8 kohm, 0.27 V for the tail
 XCMD CM ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 ; pair gates to VSS in power-down, cuts leakage at ff_hot
 
 * PRE-CHARGE
@@ -84,7 +91,7 @@ XBPS BTOP PBIAS VDD VDD sg13_lv_pmos w=42u l=0.5u ng=42 ; 210 uA
 XBSW CM BOOSTB BTOP VDD sg13_lv_pmos w=10u l=0.13u ng=2
 XBPR CM CM SBDEG VSS sg13_lv_nmos w=86.4u l=0.18u ng=36
 XBRD SBDEG SBST VSS rppd w=3u l=2.4u
-XBRS SBST BRET VSS rppd w=2u l=10.1u ; 1.3 kohm
+XBRS SBST BRET VSS rppd w=2u l=9.8u ; 1.3 kohm
 XBNS BRET BOOST VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .ends if_stage
 
@@ -92,8 +99,8 @@ XBNS BRET BOOST VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 .subckt if_cmfb IFP IFN CTRL NGATE EN ENB VDD VSS
 
 * COMMON-MODE SENSE
-* The capacitors bypass the sense resistors above a few MHz. Without them the input pair's
-* gates and the resistors put a pole near 100 MHz, close to the loop's crossover.
+* The capacitors bypass the sense resistors above a few MHz, which gives the loop 13 to 36 degrees
+* of phase lead at its crossover.
 XRSP IFP SENSE VSS rhigh w=0.5u l=35u ; about 100 kohm, 40 times the load per side
 XRSN IFN SENSE VSS rhigh w=0.5u l=35u
 XCFP IFP SENSE cap_cmim w=5.8u l=5.8u ; 50 fF
@@ -103,13 +110,13 @@ XCFN IFN SENSE cap_cmim w=5.8u l=5.8u
 * VREF sits 0.385 VDD below VDD, so the loads' drop follows the supply. That splits the headroom
 * at 1.08 V evenly between the bleeds and the degenerated pair.
 XMVS VTOP ENB VDD VDD sg13_lv_pmos w=2u l=0.25u ng=1 ; VREF at VSS in power-down
-XRVT VTOP VREF VSS rppd w=0.5u l=75u ; 39 kohm over two 31 kohm units, 11 uA
+XRVT VTOP VREF VSS rppd w=0.5u l=75u ; 38 kohm over two 31 kohm units, 12 uA
 XRVM VREF VMID VSS rppd w=0.5u l=60u
 XRVB VMID VSS VSS rppd w=0.5u l=60u
 
 * ERROR AMPLIFIER
-* The diodes carry half the trimmed bleed's current, so the pole at CTRL (their gm against the
-* bleeds' gates) sits far enough above the loop's crossover at ff, -40 C and 1.32 V.
+* The diodes carry two thirds of the trimmed bleed's current, so the pole at CTRL (their gm against
+* the bleeds' gates) sits far enough above the loop's crossover at ff, -40 C and 1.32 V.
 XMCT CTAIL NGATE VSS VSS sg13_lv_nmos w=32u l=0.5u ng=16 ; 160 uA
 XMCS SDIODE SENSE CTAIL VSS sg13_lv_nmos w=16u l=0.25u ng=8
 XMCR CTRL VREF CTAIL VSS sg13_lv_nmos w=16u l=0.25u ng=8

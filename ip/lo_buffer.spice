@@ -12,14 +12,14 @@ Xrf OUT FB VSS rhigh w=0.5u l=15u                ; about 45 kohm, R_f*C_in near 
 Xrb VBP PG VSS rhigh w=0.5u l=15u                ; as R_f, so PG settles with IN at wake-up
 
 * AMPLIFIER
-Xn OUT IN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2  ; rests near 0.6 V, close to the taper's trip
-Xp OUT PG HEAD VDD sg13_lv_pmos w=4u l=0.13u ng=2 ; twice the reference: 25, 45, 71 uA at ss, tt, ff
+Xn OUT IN VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=2  ; rests near 0.6 V, close to the taper's trip
+Xp OUT PG HEAD VDD sg13_lv_pmos w=6.4u l=0.13u ng=2 ; 3.2 times the diode: 41, 73, 113 uA at ss, tt, ff
 
 * POWER-DOWN
 * The header cuts the only supply path, and the clamp holds OUT, and through R_f the NMOS gate, at
 * VSS. Both gates then rest at VSS with the LO riding on them, and the LO drives no junction and no
 * path to the supply.
-Xhead HEAD ENB VDD VDD sg13_lv_pmos w=8u l=0.13u ng=4 ; twice Xp, 8 to 13 mV drop
+Xhead HEAD ENB VDD VDD sg13_lv_pmos w=12.8u l=0.13u ng=4 ; twice Xp, 8 to 14 mV drop
 Xpd OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum, to load S1 little
 .ends lo_selfbias
 
@@ -27,11 +27,10 @@ Xpd OUT ENB VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1  ; minimum, to load S1 litt
 .subckt lo_reference VBP EN ENB VDD VSS
 
 * REPLICA OF THE STAGE PMOS
-* Header and diode at half the stage's widths, in the stage's 2 um fingers, so the header drops
-* match and each stage carries twice the reference current.
+* Each header is twice its PMOS, so the header drops match.
 Xhead HEAD ENB VDD VDD sg13_lv_pmos w=4u l=0.13u ng=2
 Xdiode VBP VBP HEAD VDD sg13_lv_pmos w=2u l=0.13u ng=1
-Xr VBP RB VSS rppd w=0.5u l=50u                   ; 26 kohm, 15 to 32 uA; rhigh gave the stages 20 to 86 uA
+Xr VBP RB VSS rppd w=0.5u l=50u                   ; 26 kohm, 15 to 32 uA; rhigh would spread it 3.7:1
 Xfoot RB EN VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 ; 13 to 23 mV drop
 
 * POWER-DOWN

@@ -20,6 +20,10 @@ namespace eval if_amp {
     variable pair_units {A B B A A B B A A B B A A B B A A B B A A B B A}
     variable replica_fingers 6                  ;# XMPR
     variable boost_replica_fingers 36           ;# XBPR
+    variable switch_width 3.0
+    variable switch_length 0.13
+    variable tail_switch_fingers 32             ;# XTSW
+    variable replica_switch_fingers 2           ;# XRSW
     variable tail_width 2.0
     variable tail_length 0.5
     variable tail_fingers 61                    ;# XMT
@@ -36,8 +40,8 @@ namespace eval if_amp {
     variable degeneration_resistor {4 2.4 1}    ;# XRDP, XRDN
     variable replica_degeneration {0.5 2.4 1}   ;# XRDR
     variable boost_degeneration {3 2.4 1}       ;# XBRD
-    variable replica_resistor {1 15.5 2}
-    variable boost_resistor {2 5.05 2}
+    variable replica_resistor {1 15 2}
+    variable boost_resistor {2 4.9 2}
     # reference chain in equal segments, from VSS: XRVB, XRVM, XRVT
     variable reference_segment {0.5 15}
     variable reference_segments {4 4 5}
@@ -47,6 +51,7 @@ namespace eval if_amp {
     variable pair_bottom 23.6
     variable degeneration_bottom 28.3
     variable upper_bottom 28.8                  ;# error pair and XBPR, above the pair's gate tracks
+    variable switch_bottom 32.1                 ;# XTSW, above XRDP and XRDN
     variable vdd_plane {0.4 10.9}               ;# Metal4 to TopMetal1 over the PMOS rows
     variable vss_plane {12.6 27.4}              ;# the same over the NMOS rows
     variable vdd_rails {{0.4 1.4} {6.45 7.45}}

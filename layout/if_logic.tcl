@@ -57,7 +57,7 @@ proc if_amp::draw_logic {} {
     hline metal2 12.31 40.66 12.27                     ;# BOOSTB
     hline metal2 25.4 44.0 12.78                       ;# BOOST
     hline metal2 -41.83 36.66 13.29                    ;# ENB
-    hline metal2 9.0 44.0 13.80                        ;# EN
+    hline metal2 7.85 44.0 13.80                       ;# EN
     hline metal2 -10.7 24.65 14.31                     ;# CM
     hline metal2 34.36 44.0 14.82                      ;# NBIAS
     foreach {x net} {-4.745 FASTB 4.745 FASTB 9.155 EN 10.455 EN 12.465 BOOSTB 16.965 BOOSTB

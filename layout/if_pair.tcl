@@ -172,14 +172,20 @@ proc if_amp::pair_end {} {
     return [expr {$last + ($fingers + 1) * [stripe_pitch $pair_length]}]
 }
 
-# SOURCE DEGENERATION
-# XRDP and XRDN side by side about the axis above the pair. SP and SN come up to the lower
-# heads, and the upper heads meet on the axis, where TAIL drops to the mirror row's track.
+# SOURCE DEGENERATION AND TAIL SWITCH
+# XRDP and XRDN lie side by side about the axis above the pair. SP and SN come up to the lower
+# heads, and the upper heads meet on the axis as COMMON. XTSW lies above them, centred on the
+# axis, with COMMON stripes dropping to that bar, and TAIL rises to it from the mirror row's track.
 proc if_amp::draw_degeneration {} {
     variable degeneration_resistor
     variable degeneration_bottom
+    variable switch_width
+    variable switch_length
+    variable tail_switch_fingers
+    variable switch_bottom
     lassign $degeneration_resistor width length
     set cell [make_device rppd w $width l $length bar 0 guard 0 vias 0 doports 0]
+    set switch [mos_cell nmos $switch_width $switch_length $tail_switch_fingers top]
     load if_amp
     set x [expr {$width / 2.0 + 0.6}]
     centre $cell XRDP -$x $degeneration_bottom
@@ -195,13 +201,38 @@ proc if_amp::draw_degeneration {} {
         via_bar 1 $column $low 0.65
         via_bar 2 $column $low 0.65
     }
-
     set edge [expr {$x + $width / 2.0 - 0.02}]
-    rect metal1 -$edge [expr {$high - 0.175}] $edge [expr {$high + 0.175}]
-    via_bar 1 0 $high 1.6
-    via_bar 2 0 $high 1.6
-    rect metal3 -1.0 21.04 1.0 [expr {$high + 0.15}]
+    rect metal1 -$edge [expr {$high - 0.175}] $edge [expr {$high + 0.175}]   ;# COMMON
+
+    # TAIL SWITCH
+    set pitch [stripe_pitch $switch_length]
+    set first [expr {-$tail_switch_fingers / 2.0 * $pitch}]
+    device $switch XTSW $first $switch_bottom
+    set tail [expr {$switch_bottom + 0.6}]
+    set common [expr {$switch_bottom + $switch_width - 0.8}]
+    set spans {}
+    for {set s 0} {$s <= $tail_switch_fingers} {incr s} {
+        set stripe [expr {$first + $s * $pitch}]
+        if {$s % 2} {
+            via 1 $stripe $tail
+        } else {
+            via 1 $stripe $common
+            if {abs($stripe) < $edge - 0.2} {
+                strap $stripe [expr {$high - 0.1}] [expr {$switch_bottom + 0.07}]
+            }
+        }
+    }
+    foreach y [list $tail $common] {
+        rect metal2 [expr {$first - 0.15}] [expr {$y - 0.25}] [expr {-$first + 0.15}] [expr {$y + 0.25}]
+    }
+    gates $first $pitch $switch_length $switch_bottom $switch_width top [lrepeat $tail_switch_fingers EN]
+    rect metal3 -1.0 21.04 1.0 [expr {$tail + 0.15}]
     via_bar 2 0 21.19 1.6
+    via_bar 2 0 $tail 1.6
+
+    # EN from the channel up to the gate bar
+    set bar [expr {$switch_bottom + $switch_width + 0.29}]
+    riser 8.0 [dict get $if_amp::channel EN] $bar 2 1
 }
 
 # CM REPLICAS
@@ -254,8 +285,8 @@ proc if_amp::draw_replicas {} {
     error "no drain of XBPR lies over XMPR's gate bar"
 }
 
-# Source resistors of the replicas: XRDR beside XMPR and XRS above it past the right C_if plate,
-# XBRD and XBRS under that plate
+# Source resistors and switch of the replicas: XRDR beside XMPR, XRSW above XBPR and XRS above
+# them past the right C_if plate, XBRD and XBRS under that plate
 proc if_amp::draw_replica_resistors {} {
     variable replica_degeneration
     variable boost_degeneration
@@ -263,6 +294,10 @@ proc if_amp::draw_replica_resistors {} {
     variable boost_resistor
     variable resistor_bottom
     variable upper_bottom
+    variable switch_width
+    variable switch_length
+    variable replica_switch_fingers
+    variable switch_bottom
     set head [expr {$resistor_bottom + 0.15}]
     set cells {}
     foreach size [list $replica_degeneration $boost_degeneration $replica_resistor $boost_resistor] {
@@ -270,18 +305,41 @@ proc if_amp::draw_replica_resistors {} {
         lappend cells [make_device rppd w $width l $length bar 0 guard 0 vias 0 doports 0]
     }
     lassign $cells replica_degeneration_cell boost_degeneration_cell replica_cell boost_cell
+    set switch [mos_cell nmos $switch_width $switch_length $replica_switch_fingers top]
     load if_amp
 
-    # SDEG, SREP
+    # SDEG, SSW
     set x 38.9
     set source [lindex [pair_track SP] 0]
     centre $replica_degeneration_cell XRDR $x [expr {$source - 0.15}]
     set upper [expr {$source - 0.15 + [lindex $replica_degeneration 1] + 0.71}]
     hline metal2 [expr {[pair_end] + 0.4}] [expr {$x + 0.15}] $source
     via 1 $x $source
-    resistor_chain $replica_cell XRS $replica_resistor [list $x [expr {$x + 1.35}]]
-    riser $x $upper $head 1 1
-    riser [expr {$x + 1.35}] 19.1 $head 2 1           ;# VSS
+
+    # XRSW, SREP
+    set pitch [stripe_pitch $switch_length]
+    set first [expr {$x - $pitch}]
+    set y [expr {$switch_bottom + 0.3}]
+    device $switch XRSW $first $y
+    set nets {}
+    for {set s 0} {$s <= $replica_switch_fingers} {incr s} {
+        lappend nets [expr {$s % 2 ? "SSW" : "SREP"}]
+    }
+    set ssw [expr {$y + 0.6}]
+    set srep [expr {$y + 1.6}]
+    stripes $first $pitch $y $switch_width $nets {} [list SSW $ssw SREP $srep]
+    gates $first $pitch $switch_length $y $switch_width top [lrepeat $replica_switch_fingers EN]
+    riser $x $upper $ssw 1 2
+    set resistor [expr {$x + 1.0}]
+    hline metal2 [expr {$first + $replica_switch_fingers * $pitch}] [expr {$resistor + 0.15}] $srep
+    resistor_chain $replica_cell XRS $replica_resistor [list $resistor [expr {$resistor + 1.35}]]
+    riser $resistor $srep $head 2 1
+    riser [expr {$resistor + 1.35}] 19.1 $head 2 1     ;# VSS
+    set bar [expr {$y + $switch_width + 0.29}]
+    set en [expr {$resistor + 2.4}]                   ;# clear of the BOOSTB riser in the channel
+    rect metal1 [expr {$first + $replica_switch_fingers * $pitch - 0.2}] [expr {$bar - 0.15}] \
+        [expr {$en + 0.13}] [expr {$bar + 0.15}]
+    riser $en [dict get $if_amp::channel EN] $bar 2 1
 
     # SBDEG, SBST
     set x 22.5

@@ -68,7 +68,7 @@ proc draw_lo_buffer {} {
     set latch_n [make_device sg13_lv_nmos w 0.3 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 {*}$plain]
     set taper1_n [make_device sg13_lv_nmos w 0.6 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 {*}$plain]
     set taper2_n [make_device sg13_lv_nmos w 0.8 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 {*}$plain]
-    set stage_n [make_device sg13_lv_nmos w 1.0 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 {*}$plain]
+    set stage_n [make_device sg13_lv_nmos w 1.6 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 {*}$plain]
     set enable_n [make_device sg13_lv_nmos w 1.0 l 0.13 nf 1 topc 1 botc 0 {*}$plain]
     set footer_n [make_device sg13_lv_nmos w 1.2 l 0.13 nf 2 topc 1 botc 0 conn_gates 1 {*}$plain]
     set clamp_n [make_device sg13_lv_nmos w 0.5 l 0.13 nf 1 topc 1 botc 0 {*}$plain]
@@ -76,10 +76,11 @@ proc draw_lo_buffer {} {
     set latch_p [make_device sg13_lv_pmos w 0.6 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
     set taper1_p [make_device sg13_lv_pmos w 1.2 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
     set taper2_p [make_device sg13_lv_pmos w 1.6 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
-    set stage_p [make_device sg13_lv_pmos w 2.0 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
+    set stage_p [make_device sg13_lv_pmos w 3.2 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
+    set reference_head [make_device sg13_lv_pmos w 2.0 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
     set enable_p [make_device sg13_lv_pmos w 2.0 l 0.13 nf 1 topc 0 botc 1 {*}$plain]
     set header_p [make_device sg13_lv_pmos w 2.4 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
-    set stage_head [make_device sg13_lv_pmos w 2.0 l 0.13 nf 4 topc 0 botc 1 conn_gates 1 {*}$plain]
+    set stage_head [make_device sg13_lv_pmos w 3.2 l 0.13 nf 4 topc 0 botc 1 conn_gates 1 {*}$plain]
     set header2_p [make_device sg13_lv_pmos w 3.2 l 0.13 nf 2 topc 0 botc 1 conn_gates 1 {*}$plain]
     set capacitor [make_device cap_cmim w 10 l 10 doports 0]
     set resistor [make_device rhigh w 0.5 l 15 bar 0 guard 0 vias 0 doports 0]
@@ -99,7 +100,7 @@ proc draw_lo_buffer {} {
     lo_buffer::device_pair $latch_n Xlatch_n 1.68 3.3 0.3 top
     lo_buffer::device_pair $taper1_n Xt1_n 3.34 3.0 0.6 top
     lo_buffer::device_pair $taper2_n Xt2_n 5.0 2.8 0.8 top
-    lo_buffer::device_pair $stage_n Xn 6.66 2.6 1.0 top
+    lo_buffer::device_pair $stage_n Xn 6.66 2.0 1.6 top
     lo_buffer::device_pair $clamp_n Xpd 8.4 3.1 0.5 top
     lo_buffer::device_pair $footer_n Xf1 10.26 2.4 1.2 top
     lo_buffer::device_pair $footer2_n Xf2 14.52 2.0 1.6 top
@@ -110,12 +111,12 @@ proc draw_lo_buffer {} {
     lo_buffer::device_pair $latch_p Xlatch_p 1.68 6.5 0.6 bottom
     lo_buffer::device_pair $taper1_p Xt1_p 3.34 6.5 1.2 bottom
     lo_buffer::device_pair $taper2_p Xt2_p 5.0 6.5 1.6 bottom
-    lo_buffer::device_pair $stage_p Xp 6.66 6.5 2.0 bottom
+    lo_buffer::device_pair $stage_p Xp 6.66 6.5 3.2 bottom
     lo_buffer::device_pair $header_p Xh1 10.26 6.5 2.4 bottom
-    lo_buffer::device_pair $stage_head Xhead 12.39 6.5 2.0 bottom
+    lo_buffer::device_pair $stage_head Xhead 12.39 6.5 3.2 bottom
     lo_buffer::device_pair $header2_p Xh2 14.52 6.5 3.2 bottom
     lo_buffer::device $enable_p Xenp 15.89 6.5 2.0 bottom
-    lo_buffer::device $stage_p Xreference_head 17.6 6.5 2.0 bottom
+    lo_buffer::device $reference_head Xreference_head 17.6 6.5 2.0 bottom
     lo_buffer::device $enable_p Xreference_diode 19.3 6.5 2.0 bottom
 
     # R_f stands in the gap with its lower end (S1) and rises to C_in, whose

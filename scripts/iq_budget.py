@@ -31,7 +31,7 @@ GROUPS = [
     ("coupling", "both lo_coupling copies", ["ip/lo_coupling.spice"]),
     ("rings", "both quads, their hold clamps and gate_bias", ["ip/quad.spice", "ip/mixer_iq.spice",
                                                              "ip/gate_bias.spice"]),
-    ("if_amps", "both I/Q IF amplifiers", ["ip/if_amp_iq.spice", "ip/if_amp.spice"]),
+    ("if_amps", "both I/Q IF amplifiers", ["ip/if_amp.spice"]),
     ("all", "every device, as the row iq_image_rejection", None),
 ]
 
