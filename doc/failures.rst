@@ -258,7 +258,8 @@ above P1dB, and P1dB is -10.1 dBm at tt and -11.1 dBm at ss_cold, so the
 target needs about 1.5 dB more linear range at the pair at ss_cold. More
 tail current or source degeneration would give it at the cost of power or
 gain. The binding P1dB row has 2.4 dB of margin at worst, so the stretch row
-stays printed and unmet.
+stayed printed and unmet until the IF pair was widened and degenerated (see
+"IF amplifier: linear range" below), which met it at every corner.
 
 Model bench: IF amplifier deck without its input vectors
 --------------------------------------------------------
@@ -579,3 +580,75 @@ climbs on its own TopMetal1 trunk and meets the strap at the core's tap.
 The first joint there was 1 um along the strap, about 1 ohm a via level. It
 is now 7.2 um long with about 60 cuts a level, 0.53 ohm for the whole VSS
 path.
+
+IF amplifier: linear range
+--------------------------
+
+The stretch row iip3 needed about 3 dB more linear range at the IF pair.
+
+- Degeneration alone. About 120 ohm in the sources of the 9.6 um pair gave
+  2 dB more IIP3 for 2 dB of gain, but raised the amplifier's input noise
+  from 6.94 to 8.32 nV/rtHz, about 1.6 dB on the noise estimate, whose
+  budget had 0.04 dB left. The old pair sat at 0.2 V of overdrive (gm
+  2.3 mS), and the bleeds and the pair each made about 40 % of the noise.
+  The pair was made twelve times wider at the same 560 uA (gm 5.2 mS), the
+  loads halved so that the bleeds carry half the pair current instead of
+  three quarters, and then the sources degenerated with 173 ohm.
+- Common-mode loop off centre. With the smaller loads the trimmed bleed
+  needed only 114 uA against the 160 uA that the error amplifier's centre
+  gives, and the output common mode sat 36 mV above VREF, which cost 0.3 dB
+  of IIP3 at ss_cold. The fixed bleed went from 13 to 5 fingers and the
+  trimmed bleed from 32 to 24.
+- Tail headroom. An early sizing read about 4 mV of tail margin at ss,
+  85 C, 1.08 V, bcs, where the old circuit had 17.9 mV, because the tail
+  node sat about 20 mV lower. The replica's XRS was lengthened (27.5 to
+  30 um in the final circuit), which gives 54.3 mV there and 32.8 mV at the
+  worst of ten seeds (compress bench, schematic).
+- Power-down leakage of the wide pair. The first widened circuit drew
+  1.35 uA at ff_hot in power-down (1.01 uA before), and the I/Q mode with two
+  such amplifiers would have reached about 2.5 uA against its 2 uA row. In
+  power-down the pair's gates sit at VSS and the tail is off, so the tail
+  node floats up until the pair's and the tail's subthreshold currents
+  match, and the twelve times wider pair leaked 0.2 uA a side there. A longer
+  pair leaked more. A tail switch between the degeneration resistors' common
+  node and the tail's drain, gated by EN, stacks a third off device into
+  that path. It carries only the tail current and drops 6 to 9 mV, which a
+  sixteenth-size copy in the replica follows. Power-down current is 0.99 uA
+  at ff_hot, 1.84 uA for the I/Q mode (schematic).
+- Compression beyond the sweeps. With the new range the compress bench found
+  no 1 dB point up to -6 dBm at ff_hot, and the ten seeds at ss_cold reach
+  -7.5 dBm, where that sweep ended at -8 dBm. The compress sweep now steps on
+  to -4 and -2 dBm (833 ns), and the compress_mismatch sweep is -40, -30 and
+  -12 to -4 dBm (500 ns).
+- Planted fault no longer caught. With 3.4 kohm loads the common-mode loop's
+  gain fell from about 16 to 7 dB, and without the sense bypass capacitors
+  the loop still kept 82.9 / 101.4 / 117.0 degrees (ss_cold / tt / ff_hot),
+  so ``cmfb_bypass_dropped`` passed its row. Other slips of the loop also
+  passed or gave no crossover. The fault is now ``cmfb_bypass_on_reference``,
+  the bypass plates tied to VREF instead of SENSE, which gives 40.8 degrees at
+  ss_cold (stability bench on the patched schematic). A slip of the
+  degeneration's length was also tried. It is caught on the schematic, but
+  the compress bench simulates the extracted macro in CI, which a schematic
+  patch does not reach, so it was not kept.
+
+if_amp layout: the degenerated pair
+-----------------------------------
+
+- GP and GN coupled along the row. The first drawing of the wide pair had
+  the gate tracks 0.21 um apart over 66 um, 16 fF between GP and GN and
+  0.15 dB of gain at tt. The tracks are now 0.7 um apart (6 fF, 0.10 dB
+  back), and the sources run between the drain tracks, which took the
+  IFP-IFN coupling from 26 to 11.7 fF.
+- Gate fringe of single fingers. signoff's own extraction of if_amp lists
+  every finger as a device, and the kit's MOS parameters give each device a
+  fringe capacitance divided by its finger count, so 96 single fingers carry
+  far more gate fringe than two devices of 48. The ``if_gain`` row on that
+  netlist gives 6.73 dB at ff_hot, where the merged extraction that the
+  macro's benches use gives 7.25 dB. The row still holds, and nothing was
+  changed for it.
+- ``make rails`` could not extract the first drawing against the new
+  schematic, since LVS fails. Each drawing is now extracted and simulated
+  on its own revision's schematic.
+- scripts/rails.py followed SREP through XRDR into XRS as if LVS merged
+  them, and lost XRS. LVS merges series resistors of one width only, so the
+  walk now stops at a resistor of another width, and a test checks it.

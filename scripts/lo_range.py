@@ -77,8 +77,13 @@ def report():
            "     - Gain there (dB)", f"     - Gain at +{HIGHEST} dBm (dB)"]
     for corner in CORNERS:
         level = lowest[corner]
-        out += [f"   * - {corner}",
-                f"     - {level:+.0f}" if level is not None else "     - none",
+        if level is None:
+            lowest_text = "none"
+        elif level == min(LEVELS):
+            lowest_text = f"{level:+.0f} or lower (lowest level run)"
+        else:
+            lowest_text = f"{level:+.0f}"
+        out += [f"   * - {corner}", f"     - {lowest_text}",
                 f"     - {gains[corner][level]:.2f}" if level is not None else "     - ",
                 f"     - {gains[corner][float(HIGHEST)]:.2f}"]
     out += ["", "Every level converts from the lowest one given up to +6 dBm. The gain (dB) at each level:", "",
