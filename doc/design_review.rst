@@ -283,6 +283,89 @@ on its schematic, tt / ss_cold / ff_hot.
        +4.5 dB); ``iq_lo_quadrature`` -90.0 degrees at every corner (Q's
        LO lags I's, so Q's IF leads for the upper sideband).
 
+Fourth round: the drawn macro
+-----------------------------
+
+The signed-off extracted macro was simulated outside CI with the LO power
+moved away from 0 dBm, which gave R26. A reading of the drawn lo_buffer,
+if_amp and macro, with a few decks of its own, gave R27 and R28. Figures are
+from the runs named in each row, on the extracted macro unless stated, tt /
+ss_cold / ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 24 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, present result
+   * - R26
+     - At ss_cold the chain stopped converting a few dB below 0 dBm of LO:
+       four of ten seeds lost the conversion at -5 dBm, and with no
+       mismatch it stopped at -6 dBm. The self-biased first stage sat at its
+       own trip point, with 3.5 uA there, and its EN header and footer in
+       series, so its gain at 2.37 GHz was about one.
+     - serious
+     - A complementary first stage with its gates coupled apart: the NMOS
+       self-biased through R_f, the PMOS gate biased from a replica diode
+       in lo_reference at a set current (41 / 73 / 113 uA a stage). The
+       EN header is the only switch in its path.
+     - Own rows ``lo_range`` (-6 dBm LO, every corner) and
+       ``lo_range_mismatch`` (ten seeds at ss_cold) in
+       signoff/makring_analog.toml, lo_range bench. Before the fix the same
+       bench gave -45.2 dB at -6 dBm and ss_cold, -50.2 to -43.8 dB over the
+       seeds. ``make lo-range`` (doc/lo_range.rst) gives the lowest LO that
+       converts and the gain at +6 dBm at each corner. ``lo_skew_mismatch``
+       over ten seeds at ss_cold on the extracted lo_buffer, ``stability``
+       and ``startup`` keep the stage's loop and start-up.
+   * - R27
+     - if_amp layout: the bleeds of each side lay on one side of the axis,
+       on two narrow Metal1 VDD rails joined at the edges, with one narrow
+       VSS rail and both pins at one edge. A rail model put -2.6 to -3.0 mV
+       of systematic offset and about -0.3 dB of gain on the amplifier,
+       which no bench saw because the extraction is capacitance only.
+     - moderate
+     - Bleeds interleaved as the pair is, Metal2 straps along every rail
+       joined to Metal4 to TopMetal1 planes over the rows, both pins on
+       TopMetal1, the VSS trunk beside the tail meeting the macro's strap at
+       the core's tap, the mirror reference beside the tail. The script is
+       split by rows and shares its helpers with layout/devices.tcl.
+     - ``make rails`` (scripts/rails.py, doc/supply_drops.rst): a resistance
+       extraction of VDD and VSS from the GDS, each device fed its current,
+       in a copy of the if_amp testbench. First drawing -2.54 to -2.68 mV
+       and -0.38 to -0.41 dB; present drawing a few microvolts and 0.015 dB.
+       ``if_gain`` and ``macro_gain`` on the redrawn cell.
+   * - R28
+     - The circuit slip that moves a model figure (C_if sized 3.16 um for
+       31.6 um) was caught in CI only by if_amp's own row, and no fault could
+       make a model row fail.
+     - serious
+     - Own row ``model_if_gain`` (the model's IF amplifier gain, at least
+       6 dB at tt) and the same patch as a fault of signoff/makring.toml,
+       which rebuilds and extracts every drawn block.
+     - The faults stage of ``signoff run signoff/makring.toml``: the
+       patched model gives -7.5 dB at tt.
+
+The lesser points of that reading were mended as well: ``make crossings``
+now runs the drawn blocks from their extractions and names each testbench's
+netlists in doc/crossings.rst, the README gives RFN's and RFP's extracted
+loads (22.1 fF against 17.7 fF), and lo_buffer's taper-2 comment gives its
+fan-out as about 2.5. The macro still has no supply decoupling of its own,
+and every testbench drives VDD ideally at the macro's pin.
+
+The same round asked for about 3 dB more linear range at the IF pair, so
+that the stretch row iip3 is met with 2 dB in hand and the I/Q paths can use
+the same if_amp (R20). The pair is now wide and source-degenerated (design
+notes). On the schematic the model's IIP3 is +5.8 / +2.7 / +7.0 dBm, the
+compress bench's P1dB -6.5 / -8.3 / -5.2 dBm, the chain's gain 10.0 / 10.9 /
+9.6 dB, the noise estimate 14.3 dB at tt and the active power 1.69 mW at tt.
+Outside CI the common-mode loop keeps 118.0 to 126.7 degrees over ten seeds
+at ff, -40 C, 1.32 V, wcs, and the tail's saturation margin 32.8 to 76.9 mV
+over ten seeds at ss, 85 C, 1.08 V, bcs (compress and stability benches,
+schematic, build/crossings/crossings.toml).
+
 Notes
 -----
 

@@ -247,8 +247,13 @@ def figures(folder, netlist, with_noise=True):
     result.update({
         "a1": polynomial.a1, "a2": polynomial.a2, "a3": polynomial.a3,
         "iip3_dbm": model.available_peak_to_dbm(polynomial.iip3_amplitude() / front),
-        "ip1db_dbm": model.available_peak_to_dbm(polynomial.p1db_amplitude() / front),
     })
+    # An amplifier that has lost its input (a broken coupling) fits a cubic term of either sign. The
+    # model then has no 1 dB point, which is said rather than made up; the gain figures still stand.
+    try:
+        result["ip1db_dbm"] = model.available_peak_to_dbm(polynomial.p1db_amplitude() / front)
+    except MeasurementError as error:
+        print(f"note: no model P1dB: {error}", file=sys.stderr)
 
     # LO feedthrough from mismatch
     per_unit, first_swing, nominal_power = feed_run(folder)
