@@ -652,3 +652,16 @@ if_amp layout: the degenerated pair
 - scripts/rails.py followed SREP through XRDR into XRS as if LVS merged
   them, and lost XRS. LVS merges series resistors of one width only, so the
   walk now stops at a resistor of another width, and a test checks it.
+
+I/Q mode: final gain still moving after the early release
+---------------------------------------------------------
+
+With the widened if_amp in both paths, the iq_chain run with PD released
+before a CLK edge and IBIAS off in power-down (row ``iq_wakeup_early``,
+ss_cold) ended while the gain still fell by about 0.06 dB an IF period
+(11.40 to 11.28 dB over the last two IF periods of the 290 ns run), so the
+post found no steady final gain and the run gave no value in the first
+clean-clone CI run. The same run lasting 356.7 ns gives fits over the last
+IF period within 0.035 dB (11.16 to 11.13 dB), so that run is now two IF
+periods longer. The slow fall is the IF amplifiers' bias settling after
+IBIAS switches on at release, well inside the row's 1 dB.

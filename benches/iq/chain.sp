@@ -22,10 +22,12 @@ Rrfn rfn_source rfn 50
 * through power-down. early = 1 releases it 0.5 ns before that edge (the shortest window) with IBIAS
 * switched on at release, so the bias current has to charge every mirror gate within that window.
 * The operating point is taken in power-down, so the flops start reset in both cases.
+* After the early release the IF amplifiers' gain still falls by about 0.06 dB an IF period at
+* 290 ns at ss_cold, so that run lasts two IF periods longer, until its final gain is steady.
 .param early = 0
 .param release = {early ? 0.5n : 1.5n}
 .param ibias_pd = {early ? 0 : 10u}
-.csparam stop_time = {early ? 290n : 230n}
+.csparam stop_time = {early ? 356.667n : 230n}
 Vclk clk_source 0 pulse(0 {vdd} 1n 100p 100p 15.525n 31.25n)
 Rclk clk_source clk 50
 Vpd pd_source 0 pwl(0 {vdd} {release} {vdd} {release + 0.1n} 0)
