@@ -132,10 +132,13 @@ Input range left for the I/Q paths
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The I/Q paths now use this if_amp as it is, without the capacitive divider
-that if_amp_iq had. Their quarter-pulse ring hands the pair about 2 dB more
-signal than the single mixer's ring, so their P1dB sits about 2 dB below the
-single mixer's, -8.3 dBm at ss_cold (compress bench, schematic) less about
-2 dB. The I/Q figures are in the README's I/Q section.
+that their earlier copy of the amplifier had. Their quarter-pulse ring hands
+the pair about 2 dB more signal than the single mixer's ring, so their P1dB
+sits about 1 dB below the single mixer's: -8.7 / -9.7 / -8.1 dBm at tt /
+ss_cold / ff_hot, and -11.3 dBm at the worst of ten seeds at ss_cold,
+against the single mixer's -6.9 / -8.9 / -5.5 dBm (iq_compress and compress
+benches, first clean-clone CI run of commit 1380bd8). That leaves the I/Q
+paths 2.7 dB above their -14 dBm row at the worst seed.
 
 makring_analog
 --------------

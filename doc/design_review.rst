@@ -194,7 +194,10 @@ on its schematic, tt / ss_cold / ff_hot.
        well above the crossover. Loop gain and crossover are unchanged.
      - Stability bench at that crossing (schematic, doc/crossings.rst):
        69.1 degrees, and 66.6 to 73.5 degrees over ten fixed seeds (57.4 to
-       66.4 before the fix). ``cmfb_stability`` 75.2 / 73.4 / 76.3 degrees.
+       66.4 before the fix). With the widened IF amplifier of the fourth
+       round the loop has less gain and more margin: 118.0 to 126.7 degrees
+       over the same seeds, ``cmfb_stability`` 124.8 / 119.0 / 129.8
+       degrees.
        Every crossing of fast transistors with wcs passives and of slow ones
        with bcs passives, at both temperatures and supplies, is now in
        ``make crossings``.
@@ -208,9 +211,9 @@ on its schematic, tt / ss_cold / ff_hot.
        macro's extraction and the hold plates from ip/if_amp.spice. The
        fault is now ``input_coupling_unit`` (C_if sized 3.16 um for 31.6 um
        in the schematic and the layout script), in signoff/if_amp.toml.
-     - Caught by ``if_gain`` of the extracted if_amp alone at every corner
-       (-7.8 / -6.2 / -9.8 dB against at least 6 dB, 7 s). The model
-       figures that it moves are in the README's fault table.
+     - Caught by ``if_gain`` of the extracted if_amp alone at every corner,
+       and since R28 also by the model's own row ``model_if_gain`` in
+       signoff/makring.toml (README, Faults).
    * - R19
      - I/Q pair: adjacent 25 % pulses cross about 125 mV above VB at
        ss_cold, so both rings conduct at every handover.
@@ -224,12 +227,14 @@ on its schematic, tt / ss_cold / ff_hot.
      - I/Q pair: the 25 % ring hands the IF pair about 2 dB more signal, so
        P1dB falls near -14 dBm at ss_cold.
      - serious
-     - if_amp_iq divides C_if down by 3.5 dB with two plates across the
-       pair's gates, paid from the gain.
-     - Rows ``iq_input_p1db`` -8.8 / -8.9 / -8.2 dBm and
-       ``iq_input_p1db_mismatch`` -10.3 dBm at the worst of ten seeds at
-       ss_cold (iq_compress bench), ``iq_conversion_gain`` 10.4 / 9.9 /
-       10.0 dB (iq_chain bench).
+     - First if_amp_iq, a copy of if_amp with a 3.5 dB capacitive divider
+       at C_if; since the fourth round both paths use the single mixer's
+       widened if_amp (wide source-degenerated pair).
+     - Rows ``iq_input_p1db`` -8.7 / -9.7 / -8.1 dBm and
+       ``iq_input_p1db_mismatch`` -11.3 dBm at the worst of ten seeds at
+       ss_cold (iq_compress bench), ``iq_conversion_gain`` 11.5 / 11.1 /
+       11.4 dB (iq_chain bench), from the first clean-clone CI run of the
+       widened amplifier (commit 1380bd8).
    * - R21
      - I/Q pair: no CMOS stage can divide 4.74 GHz at ss_cold.
      - serious

@@ -20,6 +20,7 @@ IQ_RUNS = Path("build/signoff/makring_iq/spec")
 IQ_TITLE = "I/Q mode"
 TWO_TONE = Path("build/two_tone/spec/two_tone")
 CORE_RUNS = Path("build/signoff/mixer_core/spec")
+MACRO_RUNS = Path("build/signoff/makring_analog/spec")
 OUT = Path("doc/datasheet.rst")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 
@@ -61,6 +62,15 @@ def electrical():
     add("Conversion gain", "dB", over_corners("chain", "gain_db"), ">= 6", "extracted macro",
         "RF -40 dBm available, LO 0 dBm available, IF load 5 kohm differential and 0.5 pF per side, "
         "sequencer as the kit's cells. Chain bench, corners tt (typ), ss_cold and ff_hot.")
+    weak = [required_figures(MACRO_RUNS / "lo_range" / f"{corner}_lo_dbm_-6")["gain_db"] for corner in CORNERS]
+    weak_seeds = seeds("lo_range", "ss_cold_lo_dbm_-6", "gain_db", runs=MACRO_RUNS)
+    add("Conversion gain, LO at -6 dBm", "dB", (min(weak + weak_seeds), weak[0], max(weak + weak_seeds)), ">= 6",
+        "extracted macro",
+        "LO -6 dBm available, RF -40 dBm, enables tied on, 55 ns from the operating point. lo_range bench of "
+        "signoff/makring_analog.toml at the three corners and over ten fixed mismatch seeds at ss_cold "
+        f"({min(weak_seeds):.2f} to {max(weak_seeds):.2f} dB). The LO input range is -6 to +6 dBm available at "
+        "every corner; make lo-range (doc/lo_range.rst) steps the LO from -16 to +6 dBm on the extracted macro "
+        "and finds the lowest level that converts at each corner.")
     points = seeds("compress_mismatch", "ss_cold", "ip1db_dbm")
     low, typical, high = over_corners("compress", "ip1db_dbm")
     add("Input 1 dB compression", "dBm", (min(low, min(points)), typical, high), ">= -14", "extracted macro",
