@@ -665,3 +665,57 @@ clean-clone CI run. The same run lasting 356.7 ns gives fits over the last
 IF period within 0.035 dB (11.16 to 11.13 dB), so that run is now two IF
 periods longer. The slow fall is the IF amplifiers' bias settling after
 IBIAS switches on at release, well inside the row's 1 dB.
+
+LO buffer: first stage at its trip point at ss_cold
+---------------------------------------------------
+
+The self-biased inverter of the first drawn buffer, with its EN header and
+footer in series, sat at its trip point, where its current rests on
+VDD - Vtn - |Vtp|: 3.49 uA at ss_cold against 39.9 uA at tt (stability
+bench). The extracted macro stopped converting at -5 dBm of LO at ss_cold
+(-34.4 dB, lo_range bench), and at -6 dBm all ten seeds failed (-50.2 to
+-43.8 dB). The first stage is now a split-gate stage biased from a replica
+(design notes); the same bench gives 13.50 dB at -5 dBm and 13.11 to
+13.69 dB over the ten seeds at -6 dBm with the earlier IF amplifier.
+
+- Reference resistor in rhigh. The first reference in rhigh gave the stages
+  20 / 44 / 86 uA at ss_cold / tt / ff_hot, 4.2:1, because rhigh falls to
+  0.65 of nominal with bcs passives and rises at ss_cold. rppd of the same
+  value gave 2.7:1 and was kept.
+- Gate stress in power-down. The first version pulled VBP, and through R_b
+  both stage PMOS gates, to VDD in power-down. With the LO running the PMOS
+  gate then swung to 2.18 V at ff_hot and +6 dBm against a drain clamped at
+  VSS. VBP is now pulled to VSS, which keeps every gate within the LO peak,
+  for 41 nA more power-down current in lo_buffer at ff_hot and +6 dBm.
+- Stage output above the next trip point. The first split-gate stage (2 and
+  4 um, 25 / 45 / 71 uA) met every row but converted only down to -8 dBm at
+  ss_cold. Its output rested at 0.63 to 0.66 V there, above taper 1's trip
+  near 0.5 V, so at a low LO the antiphase latch held one side. Of six
+  variants tried on the extracted macro (taper 1 as a split-gate follower,
+  the latch at half width, taper 1's trip raised, the stage at 1.5, 1.6 and
+  2 times its width), the stage at 1.6 times its width and current (3.2 and
+  6.4 um) converts down to -12 dBm at ss_cold and fits the rows; twice the
+  width did not fit the PMOS row.
+- The row's deck parameter must stand in braces in the deck itself. A first
+  deck set the LO amplitude through a second .param, and sign-off refused it
+  as a deck that never uses {lo_dbm}.
+- The 150 ns macro bench costs about 90 s a run on the extracted macro. The
+  chain settles from its operating point within a few ns, so the lo_range
+  bench runs 55 ns and takes the last IF period, about 40 s a run.
+- Sign-off's own extraction (fingers one by one) and the merged one differ at
+  the edge of conversion: the first split-gate stage converted down to
+  -11 dBm on the merged extraction and to -8 dBm on sign-off's own. The rows
+  are judged on sign-off's own extraction.
+
+IF amplifier: IIP3 margin at ss_cold on the extraction
+------------------------------------------------------
+
+The widened amplifier was aimed at +2 dBm of model IIP3 at every corner, 2 dB
+above the stretch row. On the schematic it gave +5.8 / +2.7 / +7.0 dBm at
+tt / ss_cold / ff_hot (two recorded sizings, the second with the tail
+switch). On the extracted blocks the model gives +5.2 / +1.88 / +6.7 dBm
+(model bench, first clean-clone CI run of commit 1380bd8): the stretch row is
+met at every corner, but ss_cold is 0.12 dB short of the +2 dBm aim. The
+extraction adds 38 fF to each gate node of the wide pair, which divides the
+signal against C_if and shifts the fit. A third sizing was being tried when
+this entry was written and is not recorded, so the aim stays open.
