@@ -719,3 +719,16 @@ met at every corner, but ss_cold is 0.12 dB short of the +2 dBm aim. The
 extraction adds 38 fF to each gate node of the wide pair, which divides the
 signal against C_if and shifts the fit. A third sizing was being tried when
 this entry was written and is not recorded, so the aim stays open.
+
+Model: cubic fit of the degenerated pair
+----------------------------------------
+
+Two-tone runs of the extracted macro with the widened amplifier (-25 dBm a
+tone, ``make two-tone`` on commit 1380bd8) give IIP3 +6.83 dBm at tt and
++4.75 dBm at ss_cold, against the model's +5.21 and +1.88 dBm, where 1 dB of
+agreement was aimed at. The model fits its cubic term to the IF amplifier's
+steps up to compression, and the degenerated pair compresses late and
+abruptly as it runs out of tail current, so the fitted cubic term is larger
+than the one that sets IM3 at small signals. The model errs on the
+pessimistic side. A fit over the small steps alone, or a fifth-order term,
+would follow the pair better; neither is built yet.

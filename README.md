@@ -244,12 +244,15 @@ IF amplitude during the FAST window as constant and its recovery as one
 exponential, which errs on the late side.
 
 A two-tone run of the chain (`make two-tone`, extracted macro, tones at
-2.400 and 2.401 GHz, -25 dBm each) checks the polynomial against the
-transistors. It was last run on the earlier IF amplifier (IIP3 +0.15 dBm at
-tt against the model's -0.30 dBm, and -0.96 dBm at ss_cold against
--1.37 dBm). For the widened amplifier it was started at tt and ss_cold but
-had not finished when this commit was made, so the datasheet keeps the
-earlier figures; see Pending. The noise figure is an estimate: it leaves out
+2.400 and 2.401 GHz, -25 dBm each, on a clone of commit 1380bd8) checks the
+polynomial against the transistors: IM3 -63.7 dBc and IIP3 +6.83 dBm at tt,
+-59.5 dBc and +4.75 dBm at ss_cold, against the model's +5.21 and +1.88 dBm.
+The transistors are 1.6 and 2.9 dB better than the model, outside the 1 dB
+that was aimed at: the cubic term is fitted to the amplifier's steps up to
+compression, where the degenerated pair runs out of tail current, while the
+two tones at -25 dBm stay in its linear region, so the model is pessimistic
+(doc/failures.rst). With the earlier amplifier the two agreed within 0.5 dB.
+The noise figure is an estimate: it leaves out
 the noise folded from the LO's harmonics and the switches' time-varying
 noise. Its deck checks that the rppd and rhigh resistors make noise (their
 shares are printed).
@@ -690,9 +693,8 @@ its recorded attempts and with its best figure, and its blocks are not drawn
 Not done with this change, and not on the pending list because no row or
 part of the specification stands behind them:
 
-- The two-tone runs of the widened IF amplifier at tt and ss_cold
-  (`make two-tone`) had not finished when this commit was made, so the
-  datasheet still gives the earlier amplifier's figures.
+- The two-tone runs of the widened IF amplifier at tt and ss_cold lie 1.6
+  and 2.9 dB above the model's IIP3, outside the 1 dB aimed at (Model).
 - `make crossings` now runs the drawn blocks from their extractions, but its
   run on this commit had not finished, so doc/crossings.rst still holds the
   earlier run on the schematic.
