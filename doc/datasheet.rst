@@ -116,53 +116,69 @@ Electrical characteristics
      - Source
      - Note
    * - Conversion gain
-     - 11.9
-     - 12.5
-     - 13.3
+     - 9.74
+     - 10.3
+     - 11.2
      - >= 6
      - dB
      - extracted macro
      - [1]_
+   * - Conversion gain, LO at -6 dBm
+     - 9.11
+     - 9.88
+     - 11.2
+     - >= 6
+     - dB
+     - extracted macro
+     - [2]_
    * - Input 1 dB compression
-     - -11.5
-     - -10.1
-     - -8.99
+     - -9.97
+     - -6.91
+     - -5.46
      - >= -14
      - dBm
      - extracted macro
-     - [2]_
+     - [3]_
    * - Input IP3, model (stretch)
-     - -1.37
-     - -0.296
-     - 0.886
+     - 1.88
+     - 5.21
+     - 6.68
      - >= 0
      - dBm
      - model
-     - [3]_
+     - [4]_
+   * - Input IP3, two tones
+     - 
+     - 6.83
+     - 
+     - 
+     - dBm
+     - extracted macro
+     - [5]_
    * - LO leakage at RF, below LO
-     - 56
-     - 65.2
-     - 72.9
+     - 57.6
+     - 63.6
+     - 83.3
      - >= 35
      - dB
      - extracted macro
-     - [4]_
+     - [6]_
    * - LO leakage at RF, model
-     - 62.5
-     - 65.6
+     - 62.2
+     - 65.5
      - 
      - 
      - dB
      - model
-     - [5]_
+     - [7]_
    * - Wake-up time
-     - 121
-     - 125
+     - 117
+     - 117
      - 125
      - <= 200
      - ns
      - extracted macro
-     - [6]_
+     - [8]_
    * - Wake-up time, release before a CLK edge
      - 87.5
      - 95.8
@@ -170,96 +186,98 @@ Electrical characteristics
      - <= 200
      - ns
      - extracted macro
-     - [7]_
+     - [9]_
    * - Wake-up time, model
-     - 128
-     - 128
+     - 125
+     - 126
      - 128
      - 
      - ns
      - model
-     - [8]_
+     - [10]_
    * - Active power
-     - 1.33
-     - 1.72
-     - 2.18
+     - 1.39
+     - 1.78
+     - 2.24
      - <= 4.8 at tt
      - mW
      - extracted macro
-     - [9]_
+     - [11]_
    * - Power-down current
      - 
-     - 0.397
-     - 1.02
+     - 0.399
+     - 1.08
      - <= 2 at ff_hot
      - uA
      - extracted macro
-     - [10]_
+     - [12]_
    * - DSB noise figure at the IF, estimate
-     - 15
-     - 15.2
-     - 15.6
+     - 14.2
+     - 14.3
+     - 14.5
      - 
      - dB
      - model
-     - [11]_
+     - [13]_
    * - Model gain less transistor gain
-     - 0.005
-     - 0.005
-     - 0.023
+     - 0.0032
+     - 0.01
+     - 0.015
      - <= 0.5
      - dB
      - model
-     - [12]_
-   * - LO first stage phase margin
-     - 79.7
-     - 82.9
-     - 84.9
-     - >= 60
-     - deg
-     - schematic
-     - [13]_
-   * - IF common-mode loop phase margin
-     - 73.4
-     - 75.2
-     - 76.3
-     - >= 60
-     - deg
-     - schematic
      - [14]_
+   * - LO first stage phase margin
+     - 90.9
+     - 91.2
+     - 91.7
+     - >= 60
+     - deg
+     - schematic
+     - [15]_
+   * - IF common-mode loop phase margin
+     - 119
+     - 125
+     - 130
+     - >= 60
+     - deg
+     - schematic
+     - [16]_
    * - IF output common mode
-     - 0.714
-     - 0.805
-     - 0.901
+     - 0.644
+     - 0.732
+     - 0.83
      - 
      - V
      - extracted macro
-     - [15]_
+     - [17]_
    * - Hold capacitor products at the IF pair
-     - -33.1
-     - -31.3
-     - -30.1
+     - -32.9
+     - -30.8
+     - -29.3
      - <= -20
      - dBc
      - extracted macro
-     - [16]_
+     - [18]_
 
 .. [1] RF -40 dBm available, LO 0 dBm available, IF load 5 kohm differential and 0.5 pF per side, sequencer as the kit's cells. Chain bench, corners tt (typ), ss_cold and ff_hot.
-.. [2] Available RF power at 1 dB gain drop, RF stepped from -40 to -6 dBm. Compress bench at the three corners, and the compress_mismatch bench over ten fixed mismatch seeds at ss_cold (-11.46 to -10.66 dBm).
-.. [3] Two tones 1 MHz apart, from the third-order polynomial fitted to the IF amplifier's block run, the ring taken as linear. Model bench. A two-tone transistor run of the chain at tt (-25 dBm per tone, extracted macro, two_tone bench) gave 0.15 dBm against the model's -0.30 dBm.
-.. [4] LO power into both 50 ohm RF terminations, RF source at zero, tt, ten fixed mismatch seeds: min is the worst seed, typ the median. Leakage bench.
-.. [5] The drawn core's own imbalance (ring run) plus the kit's mismatch of the switches' threshold and length, the final and first taper inverters' trip points and C_c, through sensitivities from the feedthrough run, tt. min is the expected worst of ten seeds, typ the median. Model bench.
-.. [6] PD release to gain within 1 dB of final, read at the end of a one-IF-period sliding window, release just after a CLK edge, IBIAS on throughout. Wakeup bench.
-.. [7] As above with PD released just before a CLK edge, the shortest FAST window, and IBIAS off in power-down and switched on at release. Wakeup bench with early = 1.
-.. [8] FAST's fall at the third CLK edge, then the IF amplitude recovering with the bias nodes' step-weighted time constant, read as the wakeup bench reads it. Model bench.
-.. [9] Supply power while converting, the 10 uA bias current counted at VDD. Chain bench.
-.. [10] PD high, IBIAS off, LO and CLK running, read from a transient. Powerdown bench at tt (typ) and ff_hot (max).
-.. [11] Estimate from .noise with the switches held in one state: total output noise over the part from the two 50 ohm sources at 30 MHz. It leaves out the noise folded from the LO's harmonics and the switches' time-varying noise. Model bench.
-.. [12] Magnitude of the model's conversion gain less that of the model bench's own chain run at the same corner (extracted macro, enables held by tie cells). Model bench.
-.. [13] Loop broken at the self-biased stage's input. Stability bench.
-.. [14] Loop broken at the trimmed bleeds' gates. Stability bench.
-.. [15] After start-up, no RF. Startup bench.
-.. [16] Larger of the 4.77 GHz and 4.71 GHz products at the pair's gates against the IF tone, -14 dBm RF. Compress bench.
+.. [2] LO -6 dBm available, RF -40 dBm, enables tied on, 55 ns from the operating point. lo_range bench of signoff/makring_analog.toml at the three corners and over ten fixed mismatch seeds at ss_cold (10.87 to 11.17 dB). The LO input range is -6 to +6 dBm available at every corner; make lo-range (doc/lo_range.rst) steps the LO from -16 to +6 dBm on the extracted macro and finds the lowest level that converts at each corner.
+.. [3] Available RF power at 1 dB gain drop, RF stepped from -40 to -6 dBm. Compress bench at the three corners, and the compress_mismatch bench over ten fixed mismatch seeds at ss_cold (-9.97 to -8.09 dBm).
+.. [4] Two tones 1 MHz apart, from the third-order polynomial fitted to the IF amplifier's block run, the ring taken as linear. Model bench.
+.. [5] Two tones at 2.400 and 2.401 GHz, -25 dBm each, from the IM3 products at the IF. two_tone bench (make two-tone) at tt, and 4.75 dBm at ss_cold against the model's 1.88 dBm.
+.. [6] LO power into both 50 ohm RF terminations, RF source at zero, tt, ten fixed mismatch seeds: min is the worst seed, typ the median. Leakage bench.
+.. [7] The drawn core's own imbalance (ring run) plus the kit's mismatch of the switches' threshold and length, the final and first taper inverters' trip points and C_c, through sensitivities from the feedthrough run, tt. min is the expected worst of ten seeds, typ the median. Model bench.
+.. [8] PD release to gain within 1 dB of final, read at the end of a one-IF-period sliding window, release just after a CLK edge, IBIAS on throughout. Wakeup bench.
+.. [9] As above with PD released just before a CLK edge, the shortest FAST window, and IBIAS off in power-down and switched on at release. Wakeup bench with early = 1.
+.. [10] FAST's fall at the third CLK edge, then the IF amplitude recovering with the bias nodes' step-weighted time constant, read as the wakeup bench reads it. Model bench.
+.. [11] Supply power while converting, the 10 uA bias current counted at VDD. Chain bench.
+.. [12] PD high, IBIAS off, LO and CLK running, read from a transient. Powerdown bench at tt (typ) and ff_hot (max).
+.. [13] Estimate from .noise with the switches held in one state: total output noise over the part from the two 50 ohm sources at 30 MHz. It leaves out the noise folded from the LO's harmonics and the switches' time-varying noise. Model bench.
+.. [14] Magnitude of the model's conversion gain less that of the model bench's own chain run at the same corner (extracted macro, enables held by tie cells). Model bench.
+.. [15] Loop broken at the self-biased stage's input. Stability bench.
+.. [16] Loop broken at the trimmed bleeds' gates. Stability bench.
+.. [17] After start-up, no RF. Startup bench.
+.. [18] Larger of the 4.77 GHz and 4.71 GHz products at the pair's gates against the IF tone, -14 dBm RF. Compress bench.
 
 The model
 ---------
@@ -282,77 +300,77 @@ noise figure is an estimate from .noise with the switches held in one state.
      - ss_cold
      - ff_hot
    * - Ring conversion factor into C_h (dB)
-     - 2.803
-     - 3.059
-     - 2.62
+     - 2.734
+     - 3.125
+     - 2.384
    * - Ring source resistance (ohm)
-     - 328.4
-     - 344.8
-     - 332
+     - 327.5
+     - 345.9
+     - 328.1
    * - Hold pole (MHz)
-     - 161.2
-     - 139.7
-     - 177.1
+     - 161.7
+     - 139.2
+     - 179.2
    * - Coupling into the IF amplifier (dB)
-     - -0.03071
-     - -0.0305
-     - -0.03325
+     - -0.03548
+     - -0.03829
+     - -0.03574
    * - IF amplifier gain into its load (dB)
-     - 9.723
-     - 10.2
-     - 9.169
+     - 7.527
+     - 8.129
+     - 7.256
    * - Model conversion gain (dB)
-     - 12.5
-     - 13.23
-     - 11.76
+     - 10.23
+     - 11.22
+     - 9.604
    * - Chain conversion gain, own run (dB)
-     - 12.5
-     - 13.22
-     - 11.73
+     - 10.24
+     - 11.22
+     - 9.589
    * - a1, XP-XN to IF
-     - 3.058
-     - 3.235
-     - 2.866
+     - 2.38
+     - 2.563
+     - 2.301
    * - a3 (1/V^2)
-     - -11.52
-     - -14.71
-     - -8.588
+     - -2.57
+     - -5.444
+     - -1.918
    * - Input P1dB, model (dBm)
-     - -9.932
-     - -11
-     - -8.75
+     - -4.429
+     - -7.754
+     - -2.955
    * - Bias time constant after FAST (ns)
-     - 7.058
-     - 7.601
-     - 7.027
+     - 6.678
+     - 5.554
+     - 6.708
    * - IF amplitude with FAST high, share of final
-     - 0.37
-     - 0.4481
-     - 0.3213
+     - 0.5007
+     - 0.4974
+     - 0.3499
    * - LO leakage, drawn core alone, no mismatch (dB)
-     - 65.84
-     - 65.9
-     - 66.4
+     - 65.76
+     - 65.88
+     - 66.36
    * - Output noise at 30 MHz (nV/sqrt(Hz))
-     - 22.1
-     - 20.09
-     - 23.73
+     - 15.18
+     - 14.14
+     - 16.39
    * - Noise share of the IF pair (%)
-     - 35.77
-     - 36.24
-     - 34.07
-   * - Noise share of the PMOS bleeds (%)
-     - 33.6
-     - 36.32
-     - 31.67
-   * - Noise share of the rppd resistors (%)
-     - 17.75
      - 14.38
-     - 21.63
+     - 13.76
+     - 14.48
+   * - Noise share of the PMOS bleeds (%)
+     - 25.36
+     - 28.67
+     - 21.78
+   * - Noise share of the rppd resistors (%)
+     - 23.69
+     - 19.18
+     - 29.62
    * - Noise share of the rhigh sense resistors (%)
-     - 0.107
-     - 0.07362
-     - 0.1621
+     - 0.1222
+     - 0.08543
+     - 0.1749
 
 
 Curves
@@ -441,50 +459,50 @@ schematic; the I/Q mode is not drawn.
      - Unit
      - Note
    * - Conversion gain, each path
-     - 9.86
-     - 10.4
-     - 10.4
+     - 11.1
+     - 11.5
+     - 11.5
      - >= 6
      - dB
      - [I1]_
    * - Q leads I at the IF
-     - 89.9
+     - 90
      - 90
      - 90
      - 70 to 110
      - deg
      - [I2]_
    * - Image rejection
-     - 26.9
-     - 46
-     - 57.7
+     - 27
+     - 43.3
+     - 60.7
      - >= 30 (not met)
      - dB
      - [I3]_
    * - Input 1 dB compression, each path
-     - -10.3
-     - -8.78
-     - -8.21
+     - -11.3
+     - -8.67
+     - -8.14
      - >= -14
      - dBm
      - [I4]_
    * - LO leakage at RF, below LO
-     - 46.6
-     - 53.4
+     - 47.9
+     - 54.3
      - 59.6
      - >= 35
      - dB
      - [I5]_
    * - Gate pulse crossing below VB
-     - -223
-     - -185
+     - -222
+     - -183
      - -123
      - >= 0 (not met)
      - mV
      - [I6]_
    * - Active power
      - 
-     - 4.7
+     - 4.72
      - 
      - <= 4.8 at tt
      - mW
@@ -492,7 +510,7 @@ schematic; the I/Q mode is not drawn.
    * - Power-down current
      - 
      - 
-     - 1.87
+     - 1.84
      - <= 2 at ff_hot
      - uA
      - [I8]_
@@ -506,7 +524,7 @@ schematic; the I/Q mode is not drawn.
    * - Wake-up time, release before a CLK edge
      - 
      - 
-     - 146
+     - 125
      - <= 200 at ss_cold
      - ns
      - [I10]_
@@ -541,8 +559,8 @@ schematic; the I/Q mode is not drawn.
 
 .. [I1] The lower of the I and Q paths. RF -40 dBm available above the LO, LO 4.74 GHz and 0 dBm available, each IF pair loaded by 5 kohm differential and 0.5 pF per side, sequencer as the kit's cells. iq_chain bench, corners tt (typ), ss_cold and ff_hot.
 .. [I2] RF above the LO. iq_chain bench.
-.. [I3] From the I/Q amplitude ratio and phase error at 30 MHz, tt, ten fixed mismatch seeds: min is the worst seed, typ the median. Quadrature part of the iq_compress bench. Not met at the worst seed: see the pending list and the design failures. Without mismatch the iq_chain bench gives 71.0 / 58.8 / 66.9 dB at tt / ss_cold / ff_hot.
-.. [I4] The lower of the two paths, RF stepped -40, -14, -9 and -4 dBm. iq_compress bench at the three corners, and over ten fixed mismatch seeds at ss_cold (-10.32 to -7.93 dBm).
+.. [I3] From the I/Q amplitude ratio and phase error at 30 MHz, tt, ten fixed mismatch seeds: min is the worst seed, typ the median. Quadrature part of the iq_compress bench. Not met at the worst seed: see the pending list and the design failures. Without mismatch the iq_chain bench gives 76.1 / 66.9 / 66.7 dB at tt / ss_cold / ff_hot.
+.. [I4] The lower of the two paths, RF stepped -40, -14, -9 and -4 dBm. iq_compress bench at the three corners, and over ten fixed mismatch seeds at ss_cold (-11.26 to -7.65 dBm).
 .. [I5] 2.37 GHz and 4.74 GHz lines into both 50 ohm RF terminations against the 0 dBm LO, RF source at zero, tt, ten fixed mismatch seeds: min is the worst seed, typ the median. iq_lo bench.
 .. [I6] VB less the level where adjacent gate pulses cross, worst handover. Not met at any corner: see the pending list and the design failures. iq_lo bench.
 .. [I7] Supply power while converting, the 10 uA bias current counted at VDD. iq_chain bench.
