@@ -54,7 +54,7 @@ Ports
      - 10 uA sunk into the chip, may stay on in power-down
    * - PD
      - input
-     - power-down, active high, asynchronous, a pulse of any width restarts the wake-up
+     - power-down, active high, asynchronous, a pulse restarts the wake-up when it is long enough to reset the sequencer, and a shorter one is ignored
    * - CLK
      - input
      - 32 MHz, must run from PD release until READY
